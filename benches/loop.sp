@@ -4,13 +4,13 @@ hold and cmfb loop gain, Tian probe
 * SUPPLIES AND REFERENCES
 vsup vdd 0 {vdd}
 vvcm vcmsrc 0 0.85
-rvcm vcmsrc vcm 1k
+rvcm vcmsrc vcm 20
 xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-vvcmi vcmisrc 0 0.5
-rvcmi vcmisrc vcmi 1k
-xcvcmi vcmi 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-iba vdd ibiasa 20u
-ibb vdd ibiasb 20u
+
+* BIAS
+* Each loop has a bias cell of its own, as the macro has one for its one OTA.
+xbiasa vcm vcmia ibiasa vdd 0 bias
+xbiasb vcm vcmib ibiasb vdd 0 bias
 
 * HOLD PHASE LEVELS
 vp1 p1 0 0
@@ -28,7 +28,7 @@ xtrimb vcm vdd 0 0 0 0 foldc foldd vdd 0 trim_dac
 
 * HOLD LOOP, PROBE AT THE BOTTOM PLATES
 xcore topa topb yp yn outa outb vcm ibiasa folda foldb p1 p1b p2 p2b vdd 0 core
-xswa topa topb xp xn outa outb vcmi p1 p1b p1a p1ab p2 p2b vdd 0 switches
+xswa topa topb xp xn outa outb vcmia p1 p1b p1a p1ab p2 p2b vdd 0 switches
 vtp yp xp dc 0 ac 0
 vtn yn xn dc 0 ac 0
 itp 0 xp dc 0 ac 0
@@ -40,8 +40,8 @@ xloadan outb 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * paths and the refresh battery give them the operating point that the
 * switched capacitors would leave. The top plates take 100 Mohm because the
 * top-plate switches leak about 50 pA at 85 C.
-rtopap topa vcmi 100meg
-rtopan topb vcmi 100meg
+rtopap topa vcmia 100meg
+rtopan topb vcmia 100meg
 * 20 Gohm from each output to its top plate closes the hold loop at DC, so the
 * OTA's own offset times its open-loop gain does not pull the outputs apart.
 rfbap outa topa 20g
@@ -55,13 +55,13 @@ erefan refan xcore.cmc vcm xcore.vbref 1
 xota topd topc outc outd cmcy foldc foldd ibiasb vbrefb vdd 0 ota
 xcmfb outc outd cmcx vcm vbrefb p1 p1b p2 p2b vdd 0 cmfb
 xcaps topc botc topd botd 0 sampling_caps
-xswb topc topd botc botd outc outd vcmi p1 p1b p1a p1ab p2 p2b vdd 0 switches
+xswb topc topd botc botd outc outd vcmib p1 p1b p1a p1ab p2 p2b vdd 0 switches
 vtc cmcy cmcx dc 0 ac 0
 itc 0 cmcx dc 0 ac 0
 xloadbp outc 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xloadbn outd 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-rtopbp topc vcmi 100meg
-rtopbn topd vcmi 100meg
+rtopbp topc vcmib 100meg
+rtopbn topd vcmib 100meg
 rfbbp outc topc 20g
 rfbbn outd topd 20g
 rrefbp outc refbp 1g
@@ -69,12 +69,35 @@ rrefbn outd refbn 1g
 erefbp refbp cmcx vcm vbrefb 1
 erefbn refbn cmcx vcm vbrefb 1
 
+* ESTIMATED WIRE LOADS
+* The top level's estimates on the nets of each loop.
+cwyp yp 0 90f
+cwyn yn 0 90f
+cwtopa topa 0 15f
+cwtopb topb 0 15f
+cwouta outa 0 50f
+cwoutb outb 0 50f
+cwfolda folda 0 20f
+cwfoldb foldb 0 20f
+cwvcmia vcmia 0 20f
+cwibiasa ibiasa 0 20f
+cwbotc botc 0 90f
+cwbotd botd 0 90f
+cwtopc topc 0 15f
+cwtopd topd 0 15f
+cwoutc outc 0 50f
+cwoutd outd 0 50f
+cwfoldc foldc 0 20f
+cwfoldd foldd 0 20f
+cwvcmib vcmib 0 20f
+cwibiasb ibiasb 0 20f
+
 .control
 op
 let err_out = max(abs(v(outa) - v(vcm)), abs(v(outb) - v(vcm)))
 let err_out = max(err_out, max(abs(v(outc) - v(vcm)), abs(v(outd) - v(vcm))))
-let err_top = max(abs(v(topa) - v(vcmi)), abs(v(topb) - v(vcmi)))
-let err_top = max(err_top, max(abs(v(topc) - v(vcmi)), abs(v(topd) - v(vcmi))))
+let err_top = max(abs(v(topa) - v(vcmia)), abs(v(topb) - v(vcmia)))
+let err_top = max(err_top, max(abs(v(topc) - v(vcmib)), abs(v(topd) - v(vcmib))))
 let op_ok = (err_out lt 10m) & (err_top lt 10m)
 let out_error_mv = err_out*1e3
 let top_error_mv = err_top*1e3

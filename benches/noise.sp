@@ -9,19 +9,16 @@ vground vss 0 0
 vref vcm_src 0 dc 0.85 ac 1
 rref vcm_src vcm 20
 xdecap vcm vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-xbias vcm vcmi ibias vdd vss bias
 
 * STATIC PHASES
 * Each configuration holds its switch gates at the levels of that phase.
 von on 0 {vdd}
 voff off 0 0
 
-* TRIM AT CODE 16
-xtrim vcm on off off off off fold_p fold_n vdd vss trim_dac
-xtrims vcm on off off off off sfold_p sfold_n vdd vss trim_dac
-
 * HOLD CONFIGURATION
 * Flip switches closed, output short and top-plate switches open, inputs at vcm.
+xbias vcm vcmi ibias vdd vss bias
+xtrim vcm on off off off off fold_p fold_n vdd vss trim_dac
 rinp vcm inp 50
 rinn vcm inn 50
 xinp inp botp off on vdd vss bootstrap_switch
@@ -36,31 +33,113 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * The top plates and the CMFB control node hold charge only. These paths give
 * them the operating point that the switched circuit keeps. 100 Mohm beats the
 * junction leakage of the top-plate switches at 85 C and acts below 1 kHz.
-rtopp topp vcmi 100meg
-rtopn topn vcmi 100meg
+rtopp topp vcmi 100meg noisy=0
+rtopn topn vcmi 100meg noisy=0
 * 20 Gohm across each capacitor closes the hold loop at DC too, so the OTA's own
 * offset times its open-loop gain does not pull the outputs apart.
-rfbp botp topp 20g
-rfbn botn topn 20g
+rfbp botp topp 20g noisy=0
+rfbn botn topn 20g noisy=0
 bcmc cmc_dc 0 v = v(vbref) + (v(outp) + v(outn)) / 2 - v(vcm)
-rcmc cmc_dc cmc 1g
+rcmc cmc_dc cmc 100meg noisy=0
 
 * SAMPLING CONFIGURATION
-* Input switches and top-plate switches closed, outputs shorted; the voltage
-* across each sampling capacitor is what p1a freezes.
+* Input switches and top-plate switches closed, outputs shorted. Each side's
+* switches are a cell of their own, so the current of each top-plate switch
+* can be read at its vcmi pin. Each cell's idle top-plate switch sits on its own
+* vcmi pin, so it carries no current, and the two output shorts in series join the outputs.
+xsbias vcm svcmi sibias vdd vss bias
+xstrim vcm on off off off off sfold_p sfold_n vdd vss trim_dac
 rsinp vcm sinp 50
 rsinn vcm sinn 50
 xsinp sinp sbotp on off vdd vss bootstrap_switch
 xsinn sinn sbotn on off vdd vss bootstrap_switch
-xsswitches stopp stopn sbotp sbotn soutp soutn vcmi on off on off off on vdd vss switches
+xsswitchp stopp svcmip sbotp sopenbot soutp sshort svcmip on off on off off on vdd vss switches
+xsswitchn svcmin stopn sopenbotn sbotn sshort soutn svcmin on off on off off on vdd vss switches
+vsensep svcmip svcmi 0
+vsensen svcmin svcmi 0
+rsopenbot sopenbot vcm 1g noisy=0
+rsopenbotn sopenbotn vcm 1g noisy=0
 xscaps stopp sbotp stopn sbotn vss sampling_caps
-xsota stopn stopp soutp soutn scmc sfold_p sfold_n ibias svbref vdd vss ota
+xsota stopn stopp soutp soutn scmc sfold_p sfold_n sibias svbref vdd vss ota
 xscmfb soutp soutn scmc vcm svbref on off off on vdd vss cmfb
 xsloadp soutp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xsloadn soutn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 bscmc scmc_dc 0 v = v(svbref) + (v(soutp) + v(soutn)) / 2 - v(vcm)
-rscmc scmc_dc scmc 1g
-bstored stored 0 v = v(sbotp) - v(stopp) - v(sbotn) + v(stopn)
+rscmc scmc_dc scmc 100meg noisy=0
+
+* FROZEN CHARGE
+* p1a freezes the charge that has flowed through each top-plate switch. Its
+* current is integrated on a copy of the sampling capacitors, so v(frozen) is
+* that charge referred through Cs, the held output's error.
+fchargep 0 chargep vsensep 1
+fchargen 0 chargen vsensen 1
+xintegrate chargep 0 chargen 0 vss sampling_caps
+rchargep chargep 0 1t noisy=0
+rchargen chargen 0 1t noisy=0
+bfrozen frozen 0 v = v(chargep) - v(chargen)
+
+* FEEDBACK FACTOR
+* Just after p1a: top plates open, bottom plates driven, as in hold but with the
+* OTA still shorted. A differential drive on the bottom plates gives beta.
+xbbias vcm bvcmi bibias vdd vss bias
+xbtrim vcm on off off off off bfold_p bfold_n vdd vss trim_dac
+vbetap bsrcp 0 dc 0.85 ac 0.5
+vbetan bsrcn 0 dc 0.85 ac 0.5 180
+rbinp bsrcp binp 50
+rbinn bsrcn binn 50
+xbinp binp bbotp on off vdd vss bootstrap_switch
+xbinn binn bbotn on off vdd vss bootstrap_switch
+xbswitches btopp btopn bbotp bbotn boutp boutn bvcmi on off off on off on vdd vss switches
+xbcaps btopp bbotp btopn bbotn vss sampling_caps
+xbota btopn btopp boutp boutn bcmc bfold_p bfold_n bibias bvbref vdd vss ota
+xbcmfb boutp boutn bcmc vcm bvbref on off off on vdd vss cmfb
+xbloadp boutp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xbloadn boutn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+rbtopp btopp bvcmi 100meg noisy=0
+rbtopn btopn bvcmi 100meg noisy=0
+bbcmc bcmc_dc 0 v = v(bvbref) + (v(boutp) + v(boutn)) / 2 - v(vcm)
+rbcmc bcmc_dc bcmc 100meg noisy=0
+
+* SAMPLING CAPACITANCE
+vcs csdrive 0 dc 0 ac 1
+xcsmeter csdrive 0 csidle 0 vss sampling_caps
+rcsidle csidle 0 1g noisy=0
+
+* TEMPERATURE
+btemp celsius 0 v = temper
+
+* ESTIMATED WIRE LOADS
+* The top level's estimates on the nets of each configuration.
+cwbotp botp vss 90f
+cwbotn botn vss 90f
+cwtopp topp vss 15f
+cwtopn topn vss 15f
+cwoutp outp vss 50f
+cwoutn outn vss 50f
+cwfoldp fold_p vss 20f
+cwfoldn fold_n vss 20f
+cwvcmi vcmi vss 20f
+cwibias ibias vss 20f
+cwsbotp sbotp vss 90f
+cwsbotn sbotn vss 90f
+cwstopp stopp vss 15f
+cwstopn stopn vss 15f
+cwsoutp soutp vss 50f
+cwsoutn soutn vss 50f
+cwsfoldp sfold_p vss 20f
+cwsfoldn sfold_n vss 20f
+cwsvcmi svcmi vss 20f
+cwsibias sibias vss 20f
+cwbbotp bbotp vss 90f
+cwbbotn bbotn vss 90f
+cwbtopp btopp vss 15f
+cwbtopn btopn vss 15f
+cwboutp boutp vss 50f
+cwboutn boutn vss 50f
+cwbfoldp bfold_p vss 20f
+cwbfoldn bfold_n vss 20f
+cwbvcmi bvcmi vss 20f
+cwbibias bibias vss 20f
 
 * ANALYSIS
 * onoise_total is the integrated rms voltage, not its square.
@@ -77,25 +156,39 @@ let boost_v = v(xsinp.gate) - v(sinp)
 if v(xsinn.gate) - v(sinn) < boost_v
   let boost_v = v(xsinn.gate) - v(sinn)
 end
+let celsius = v(celsius)
+set celsius = "$&celsius"
 echo "sampling_boost_v = $&boost_v"
 let worst_mv = worst_off * 1e3
 echo "op_worst_mv = $&worst_mv"
-print v(outp) v(outn) v(vcm) v(topp) v(topn) v(vcmi) v(cmc) v(vbref)
+print v(outp) v(outn) v(vcm) v(topp) v(topn) v(vcmi) v(cmc) v(vbref) v(ibias) v(sibias)
 if worst_off > 0.01 | boost_v < 0.6
   echo "operating point outside 10 mV of vcm and vcmi, or input switch off: no figure"
   quit 1
 end
 
-noise v(outp, outn) vref dec 20 10k 10g 1
-setplot noise2
-let hold_uv = onoise_total * 1e6
-echo "hold_uv = $&hold_uv"
+* BETA AND CS AT 1 MHZ
+ac lin 1 1meg 1meg
+let beta = mag((v(btopp) - v(btopn)) / (v(bbotp) - v(bbotn)))
+let cs = mag(i(vcs)) / (2 * pi * 1e6)
+let beta_value = beta
+let cs_pf = cs * 1e12
+set beta = "$&beta_value"
+set cs_pf = "$&cs_pf"
+echo "beta = $beta"
+echo "cs_pf = $cs_pf"
 
-noise v(stored) vref dec 20 10k 100g 1
-setplot noise4
+noise v(outp, outn) vref dec 20 10k 10g 1
+let hold_uv = onoise_total * 1e6
+set hold_uv = "$&hold_uv"
+echo "hold_uv = $hold_uv"
+
+noise v(frozen) vref dec 20 10k 100g 1
 let sampled_uv = onoise_total * 1e6
-let input_uv = sqrt(sampled_uv^2 + noise2.hold_uv^2)
+let input_uv = sqrt(sampled_uv^2 + $hold_uv^2)
+let ktc_uv = sqrt(2 * 1.380649e-23 * ($celsius + 273.15) / ($beta * $cs_pf * 1e-12)) * 1e6
 echo "sampled_uv = $&sampled_uv"
+echo "sampled_ktc_uv = $&ktc_uv"
 echo "input_uv = $&input_uv"
 .endc
 .end

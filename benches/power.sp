@@ -53,10 +53,13 @@ run
 meas tran supply_a avg i(vsupply) from = 1.02u to = 2.02u
 meas tran vcm_a avg i(vref) from = 1.02u to = 2.02u
 meas tran vdd_v avg v(vdd) from = 1.02u to = 2.02u
+* The host's vcm buffer pays for current either way, so the pin is charged by magnitude.
 let supply_mw = -supply_a * vdd_v * 1e3
-let vcm_mw = -vcm_a * 0.85 * 1e3
+let vcm_pin_ua = -vcm_a * 1e6
+let vcm_mw = abs(vcm_a) * 0.85 * 1e3
 let total_mw = supply_mw + vcm_mw
 echo "supply_mw = $&supply_mw"
+echo "vcm_pin_ua = $&vcm_pin_ua"
 echo "vcm_mw = $&vcm_mw"
 echo "power_mw = $&total_mw"
 .endc
