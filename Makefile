@@ -17,7 +17,7 @@ setup:
 	.venv/bin/pip install -q -e ".[test]"
 
 fft step noise loop power startup clocks switch:
-	signoff sim $(CONFIG) $@ --corner $(corner_$(CORNER)) $(at_temp)
+	signoff sim $(CONFIG) $@ --corner $(corner_$(CORNER)) --samples 0 $(at_temp)
 
 trim:
 	signoff sim $(CONFIG) trim --corner $(corner_$(CORNER)) --samples 2 --seed $(SEED) --at temp=$(or $(TEMP),27)

@@ -45,10 +45,10 @@ xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ANALYSIS
-* Railed outputs at the start, as with the CMFB control node at 0 V. The run
-* holds 79 hold phases, so the common mode of the first 15 can be compared with
-* the same input phase 64 samples later.
-.ic v(outp)=1.65 v(outn)=1.65
+* Railed outputs and the CMFB control node at 0 V at the start, the slower of
+* the two railed starts. The run holds 79 hold phases, so the common mode of the
+* first 15 can be compared with the same input phase 64 samples later.
+.ic v(outp)=1.65 v(outn)=1.65 v(xdut.xcore.cmc)=0
 .tran 100p 8.02u 0 100p
 
 .control

@@ -10,16 +10,16 @@ PERIOD = 100e-9
 
 
 def clocked_record(cycles=20, step=0.5e-9, held_values=None):
-    """Clock high in the first half of each period; the output holds a value while low and, from 1 ns
+    """Clock high in the first half of each period; the output holds a value while low and, from 1.5 ns
     after the clock rises, is shorted to zero while high."""
     time = np.arange(0, cycles * PERIOD + 30e-9, step)
     phase = ((time - 20e-9) % PERIOD) / PERIOD
     clock = np.where((time >= 20e-9) & (phase < 0.5), VDD, 0.0)
-    cycle = np.floor((time - 21e-9) / PERIOD).astype(int)
-    late_phase = ((time - 21e-9) % PERIOD) / PERIOD
+    cycle = np.floor((time - 21.5e-9) / PERIOD).astype(int)
+    late_phase = ((time - 21.5e-9) % PERIOD) / PERIOD
     if held_values is None:
         held_values = 0.1 * np.arange(cycles + 2)
-    output = np.where((time >= 21e-9) & (late_phase >= 0.5), held_values[np.clip(cycle, 0, cycles + 1)], 0.0)
+    output = np.where((time >= 21.5e-9) & (late_phase >= 0.5), held_values[np.clip(cycle, 0, cycles + 1)], 0.0)
     return time, clock, output
 
 
@@ -159,8 +159,45 @@ def test_fft_run_reads_the_64_held_samples_after_the_settling_time(tmp_path):
     np.savetxt(tmp_path / "held.txt", np.column_stack([time, output / 2, time, -output / 2, time, clock]))
     run = held.fft_run(tmp_path, VDD)
     assert run.chosen[0] >= run.first_edge + held.SETTLE
-    assert run.result.signal_amplitude == pytest.approx(0.8, rel=1e-3)
-    assert run.result.sfdr_db == pytest.approx(60.0, abs=0.1)
+    assert run.early.signal_amplitude == pytest.approx(0.8, rel=1e-3)
+    assert run.early.sfdr_db == pytest.approx(60.0, abs=0.1)
+    assert run.late.sfdr_db == pytest.approx(60.0, abs=0.1)
+
+
+def window_record(tmp_path, moved):
+    """80 hold phases of bin 31; in the half of the record given by moved, the held value has gained a
+    bin-29 spur at -50 dBc by the time the window closes."""
+    cycles = 80
+    time = np.arange(0, cycles * PERIOD + 30e-9, 0.1e-9)
+    clock = np.where((time >= 20e-9) & (((time - 20e-9) % PERIOD) < PERIOD / 2), VDD, 0.0)
+    index = np.floor((time - 70e-9) / PERIOD)
+    held_value = 0.8 * np.sin(2 * np.pi * 31 * index / 64)
+    spur = 0.8 * 10 ** (-50 / 20) * np.sin(2 * np.pi * 29 * index / 64)
+    after_edge = ((time - 20e-9) % PERIOD) < PERIOD / 2
+    late = after_edge & (((time - 20e-9) % PERIOD) > 0.5e-9) & (((time - 20e-9) % PERIOD) < 5e-9)
+    output = held_value + np.where(late if moved == "close" else ~late, spur, 0.0)
+    output[after_edge & ~late & (((time - 20e-9) % PERIOD) >= 5e-9)] = 0.0
+    np.savetxt(tmp_path / "held.txt", np.column_stack([time, output / 2, time, -output / 2, time, clock]))
+    return held.fft_run(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("moved", ["open", "close"])
+def test_worse_of_the_two_reads_is_reported_in_either_order(tmp_path, moved):
+    run = window_record(tmp_path, moved)
+    spoiled, clean = (run.early, run.late) if moved == "open" else (run.late, run.early)
+    assert spoiled.sfdr_db == pytest.approx(50.0, abs=0.2)
+    assert clean.sfdr_db > 100
+    assert run.sfdr_db == pytest.approx(50.0, abs=0.2)
+    assert run.sndr_db == pytest.approx(spoiled.sndr_db)
+
+
+def test_record_that_ends_inside_the_last_window_fails(tmp_path):
+    time, clock, output = clocked_record(cycles=80, step=0.25e-9)
+    last_edge = 20e-9 + 74 * PERIOD
+    keep = time <= last_edge + 0.5e-9
+    np.savetxt(tmp_path / "held.txt", np.column_stack([time, output / 2, time, -output / 2, time, clock])[keep])
+    with pytest.raises(held.WaveformError, match="before the last window closes"):
+        held.fft_run(tmp_path, VDD)
 
 
 def test_fft_run_without_its_file_fails(tmp_path):

@@ -9,7 +9,9 @@ import numpy as np
 from tubahold import spectrum
 
 FS = 10e6
-LEAD = 0.2e-9  # read this long before the clock rises, ahead of p2 falling
+LEAD = 0.2e-9  # the next stage's window opens this long before the clock rises
+WINDOW = 1e-9  # and closes this long after it
+BAND = 0.1e-3  # the held output stays this close to its value inside the window
 RECORD = 64
 SIGNAL_HZ = 4.84375e6  # bin 31 of 64
 SETTLE = 1e-6  # the CMFB's allowance before the first held sample
@@ -78,7 +80,7 @@ def settle_time(ends, common_mode, first_edge, period, tolerance=1e-3):
     return ends[index] - first_edge
 
 
-def valid_time(time, values, edges, tolerance=0.8e-3):
+def valid_time(time, values, edges, tolerance=BAND):
     """Least time, over the given clock edges, from the edge until values leave their held level by tolerance.
 
     The held level is read LEAD before each edge; a record that moves before that read counts from the read.
@@ -106,15 +108,29 @@ class FftRun:
     first_edge: float
     ends: np.ndarray
     chosen: np.ndarray
-    samples: np.ndarray
-    result: spectrum.Spectrum
+    early: spectrum.Spectrum
+    late: spectrum.Spectrum
+
+    @property
+    def sndr_db(self):
+        return min(self.early.sndr_db, self.late.sndr_db)
+
+    @property
+    def sfdr_db(self):
+        return min(self.early.sfdr_db, self.late.sfdr_db)
 
 
 def fft_run(folder, vdd):
-    """The fft bench's run: its waveforms, every hold end, and the spectrum of 64 held samples taken from SETTLE on."""
+    """The fft bench's run: its waveforms, every hold end, and the spectra of 64 held samples taken from SETTLE on,
+    once where the window opens and once where it closes."""
     time, wave = read_wrdata(Path(folder) / "held.txt", ["outp", "outn", "clk"])
     first_edge, ends = hold_ends(time, wave["clk"], vdd)
-    chosen, samples = samples_after(time, wave["outp"] - wave["outn"], ends, first_edge + SETTLE, RECORD)
+    differential = wave["outp"] - wave["outn"]
+    chosen, early = samples_after(time, differential, ends, first_edge + SETTLE, RECORD)
+    closing = chosen + LEAD + WINDOW
+    if closing[-1] > time[-1]:
+        raise WaveformError(f"the record ends at {time[-1]:.4e} s, before the last window closes at {closing[-1]:.4e} s")
+    late = np.interp(closing, time, differential)
     signal_bin = spectrum.coherent_bin(SIGNAL_HZ, FS, RECORD)
-    result = spectrum.analyse(samples, RECORD, FS, signal_bin)
-    return FftRun(time, wave, first_edge, ends, chosen, samples, result)
+    return FftRun(time, wave, first_edge, ends, chosen, spectrum.analyse(early, RECORD, FS, signal_bin),
+                  spectrum.analyse(late, RECORD, FS, signal_bin))

@@ -13,7 +13,7 @@ from tubahold import held
 
 def plot_fft_run(folder, vdd, out, label):
     run = held.fft_run(folder, vdd)
-    time, wave, chosen, result = run.time, run.wave, run.chosen, run.result
+    time, wave, chosen, result = run.time, run.wave, run.chosen, run.early
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 6))
 
@@ -36,7 +36,8 @@ def plot_fft_run(folder, vdd, out, label):
     lower.set_ylim(-140, 5)
     lower.set_xlabel("bin of 64 at 10 MS/s")
     lower.set_ylabel("dBc")
-    lower.set_title(f"{label}: SNDR {result.sndr_db:.1f} dB, SFDR {result.sfdr_db:.1f} dB", fontsize=10)
+    lower.set_title(f"{label}, read as the window opens: SNDR {result.sndr_db:.1f} dB, SFDR {result.sfdr_db:.1f} dB",
+                    fontsize=10)
 
     figure.tight_layout()
     figure.savefig(out, dpi=72)
