@@ -35,3 +35,9 @@ check: test
 		signoff run $$config -j $(JOBS) || status=1; \
 	done; \
 	exit $$status
+
+.PHONY: layout
+layout:
+	python3 -m layout.core --out build/gds/core.gds
+	python3 -m layout.plot build/gds/core.gds doc/core_layout.png
+	signoff run signoff/core.toml

@@ -1,0 +1,364 @@
+import argparse
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from layout import kit, mos, netlist, route
+from layout.array import Array, draw_array
+from layout.draw import Canvas, cuts, snap, via
+from layout.mim import PLATE_MARGIN, mim_unit, size
+from layout.mos import Row, Unit
+
+ROOT = Path(__file__).resolve().parent.parent
+
+PORTS = "topp topn botp botn outp outn vcm ibias fold_p fold_n p1 p1b p2 p2b vdd vss".split()
+PROBED = ["cmc", "vbref"]
+
+ROW_GAP = 800
+TRUNK_PITCH = 900
+CHANNEL_CLEAR = 2000  # channel trunks to the outermost MIM edge
+CAP_GAP = 3000  # between the CMFB capacitors
+
+
+@dataclass
+class Trunk:
+    net: str
+    x: int
+    rows: list  # rows whose tracks of this net it joins
+    middle: int = 0
+
+
+# DEVICES FROM THE SCHEMATIC
+
+
+def schematic():
+    circuits = {}
+    for name in ("ota", "cmfb", "sampling_caps"):
+        circuits.update(netlist.read(ROOT / "cells" / f"{name}.spice"))
+    return {name: {d.name: d for d in circuits[name].devices} for name in ("ota", "cmfb", "sampling_caps")}
+
+
+def unit(device, most, fingers=None):
+    drain, gate, source, body = device.nodes
+    kind = "nfet" if "nfet" in device.model else "pfet"
+    rail = "vss" if kind == "nfet" else "vdd"
+    if body != rail:
+        raise ValueError(f"{device.name}: body on {body}, the layout ties it to {rail}")
+    count, width, length = mos.split(device.params["w"], device.params["l"], most)
+    if fingers is not None:
+        count, width = fingers, snap(device.params["w"] * 1000 / fingers)
+    return Unit(drain, gate, source, count, width, length, kind, device.model.endswith("_lvt"), device.name)
+
+
+def dummy(like):
+    rail = "vss" if like.kind == "nfet" else "vdd"
+    return Unit(rail, rail, rail, 2, like.width, like.length, like.kind, like.lvt, "dummy")
+
+
+def interleave(first, second, pattern):
+    """Units of two matched sides in the order the pattern gives."""
+    sources = {"A": iter(first), "B": iter(second)}
+    return [next(sources[side]) for side in pattern]
+
+
+def pick(devices, *names):
+    return [devices[name] for name in names]
+
+
+def build_rows(ota, cmfb):
+    rows = {}
+
+    # INPUT PAIR AND TAIL
+    pair_a = [unit(d, 7) for d in pick(ota, "xmip1", "xmip2", "xmip3", "xmip4")]
+    pair_b = [unit(d, 7) for d in pick(ota, "xmin1", "xmin2", "xmin3", "xmin4")]
+    tail = [unit(d, 7) for d in pick(ota, "xmt1", "xmt2", "xmt3", "xmt4")]
+    pair = interleave(pair_a, pair_b, "ABBABAAB")
+    rows["p1"] = Row(
+        tail[:2] + [dummy(pair[0])] + pair + [dummy(pair[0])] + tail[2:],
+        "pfet", "vdd",
+        ["vdd", "tail", "fold_n", "fold_p"],
+        ["vdd", "vbp", "inn", "inp"],
+    )
+
+    # LOADS AND CASCODES
+    load = interleave(
+        [unit(d, 7) for d in pick(ota, "xmlp1", "xmlp2", "xmlp3", "xmlp4")],
+        [unit(d, 7) for d in pick(ota, "xmln1", "xmln2", "xmln3", "xmln4")],
+        "ABBABAAB",
+    )
+    cascode = interleave(
+        [unit(d, 7) for d in pick(ota, "xmqp1", "xmqp2", "xmqp3", "xmqp4")],
+        [unit(d, 7) for d in pick(ota, "xmqn1", "xmqn2", "xmqn3", "xmqn4")],
+        "ABBABAAB",
+    )
+    rows["p2"] = Row(
+        [dummy(cascode[0])] + cascode[:4] + [dummy(load[0])] + load + [dummy(load[0])] + cascode[4:] + [dummy(cascode[0])],
+        "pfet", "vdd",
+        ["vdd", "loadp", "loadn", "outp", "outn"],
+        ["vdd", "vbp", "vbpc"],
+    )
+
+    # PMOS BIAS
+    rows["p3"] = Row(
+        [unit(d, 7) for d in pick(ota, "xmpcd", "xmncp", "xmdp", "xmdpc", "xmrefpc", "xmrefp")],
+        "pfet", "vdd",
+        ["vdd", "vbp", "vbpx", "refx", "vbref", "vbnc", "vbpc"],
+        ["vdd", "vbp", "vbpc"],
+    )
+
+    # FOLDING SINKS
+    sink_ref = interleave(
+        [unit(d, 7) for d in pick(ota, "xmsp1", "xmsp2", "xmsp3", "xmsp4")],
+        [unit(d, 7) for d in pick(ota, "xmsn1", "xmsn2", "xmsn3", "xmsn4")],
+        "ABBABAAB",
+    )
+    sink_cmc = interleave(
+        [unit(d, 7) for d in pick(ota, "xmsp5", "xmsp6", "xmsp7", "xmsp8")],
+        [unit(d, 7) for d in pick(ota, "xmsn5", "xmsn6", "xmsn7", "xmsn8")],
+        "ABBABAAB",
+    )
+    rows["n1"] = Row(
+        [dummy(sink_cmc[0])] + sink_cmc[:4] + [dummy(sink_ref[0])] + sink_ref + [dummy(sink_ref[0])] + sink_cmc[4:] + [dummy(sink_cmc[0])],
+        "nfet", "vss",
+        ["vss", "fold_p", "fold_n"],
+        ["vss", "vbref", "cmc"],
+    )
+
+    # NMOS CASCODES AND BIAS
+    cascode_n = interleave(
+        [unit(d, 7) for d in pick(ota, "xmcp1", "xmcp2")],
+        [unit(d, 7) for d in pick(ota, "xmcn1", "xmcn2")],
+        "ABBA",
+    )
+    bias_left = [unit(d, 7) for d in pick(ota, "xmref", "xmbp", "xmpcn")]
+    bias_right = [unit(d, 7) for d in pick(ota, "xmrefd", "xmrefnc", "xmncd")]
+    rows["n2"] = Row(
+        bias_left + [dummy(cascode_n[0])] + cascode_n + [dummy(cascode_n[0])] + bias_right,
+        "nfet", "vss",
+        ["vss", "fold_p", "fold_n", "outp", "outn", "ibias", "vbp", "vbpc", "refy", "vbref", "vbnc"],
+        ["vss", "vbnc", "ibias", "vbref"],
+    )
+
+    # CMFB SWITCHES
+    left = ("vcmp", "refp", "outp", "cmcp")
+    right = ("cmcn", "outn", "refn", "vcmn")
+    switch_n = [unit(cmfb[f"x{name}n"], 4) for name in left + right]
+    switch_p = [unit(cmfb[f"x{name}p"], 4) for name in left + right]
+    cmfb_nets = ["refoutp", "refoutn", "refcmcp", "refcmcn", "vcm", "vbref", "outp", "outn", "cmc"]
+    rows["n3"] = Row(
+        [dummy(switch_n[0])] + switch_n + [dummy(switch_n[0])],
+        "nfet", "vss",
+        ["vss"] + cmfb_nets,
+        ["vss", "p1", "p2"],
+    )
+    rows["p4"] = Row(
+        [dummy(switch_p[0])] + switch_p + [dummy(switch_p[0])],
+        "pfet", "vdd",
+        ["vdd"] + cmfb_nets,
+        ["vdd", "p1b", "p2b"],
+    )
+    return rows
+
+
+# CMFB CAPACITOR ARRAY
+
+
+@dataclass
+class CapBand:
+    """Metal2 tracks above the CMFB capacitors."""
+
+    order: list
+    y: int = 0
+    tracks: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)
+    reach: dict = field(default_factory=dict)
+
+    def height(self):
+        return mos.TRACK_PITCH * (len(self.order) - 1) + mos.TRACK_WIDTH
+
+    def place(self, y):
+        self.y = y
+        for index, net in enumerate(self.order):
+            self.tracks[("band", net)] = y + mos.TRACK_WIDTH // 2 + index * mos.TRACK_PITCH
+            self.reach.setdefault(("band", net), [])
+
+
+def cmfb_caps(canvas, cmfb, band, base):
+    """Refresh and sense capacitors side by side, mirrored about the axis."""
+    order = ["xcrp", "xcsp", "xcsn", "xcrn"]
+    widths = [size(cmfb[name])[0] for name in order]
+    lengths = [size(cmfb[name])[1] for name in order]
+    total = sum(widths) + CAP_GAP * (len(order) - 1)
+    x = snap(-total / 2)
+    boxes = []
+    for name, width, length in zip(order, widths, lengths):
+        top_net, bottom_net = cmfb[name].nodes
+        mim_unit(canvas, x, base, width, length)
+        boxes.append((name, top_net, bottom_net, x, width, length))
+        x += width + CAP_GAP
+    for name, top_net, bottom_net, x, width, length in boxes:
+        mirrored = x > 0
+        quarter = snap(width / 4)
+        bottom_x = x + (width - quarter if mirrored else quarter)
+        top_x = x + (quarter if mirrored else width - quarter)
+        # bottom plate straight up to its track
+        track = band.tracks[("band", bottom_net)]
+        canvas.rect(kit.MET3, bottom_x - 300, base + length, bottom_x + 300, track + 200)
+        canvas.rect(kit.VIA2, bottom_x - 100, track - 100, bottom_x + 100, track + 100)
+        band.reach[("band", bottom_net)].append(bottom_x)
+        # top plate up on metal4, down to metal2 clear of the MIM edge
+        track = band.tracks[("band", top_net)]
+        canvas.rect(kit.MET4, top_x - 400, base + length - 1000, top_x + 400, track + 400)
+        via(canvas, kit.MET2, kit.MET4, top_x - 250, track - 150, top_x + 250, track + 150)
+        band.reach[("band", top_net)].append(top_x)
+    return total
+
+
+# FLOORPLAN
+
+
+def build(overrides=None):
+    devices = schematic()
+    ota, cmfb, caps = devices["ota"], devices["cmfb"], devices["sampling_caps"]
+    rows = build_rows(ota, cmfb)
+    canvas = Canvas()
+
+    units = {size(d) for d in caps.values()}
+    if len(units) != 1 or len({*next(iter(units))}) != 1:
+        raise ValueError(f"sampling capacitor units differ or are not square: {units}")
+    array = Array(next(iter(units))[0], size(ota["xclp"]))
+    if size(ota["xcln"]) != array.hold:
+        raise ValueError("hold loads differ")
+    x0, _, x1, _ = array.extent()
+    array.x = snap(-(x1 - x0) / 2)
+
+    for row in rows.values():
+        mos.place_row(row, snap(-row.width() / 2))
+
+    # CHANNELS BESIDE THE ARRAY
+    left_edge, _, right_edge, _ = array.bounds()
+    left = ["fold_p", "outp", "vbp", "vbnc", "vss", "vdd"]
+    right = ["fold_n", "outn", "vbpc", "vbref", "cmc", "vss", "vdd"]
+    channel = {}
+    for index, net in enumerate(left):
+        channel.setdefault(net, []).append(left_edge - CHANNEL_CLEAR - index * TRUNK_PITCH)
+    for index, net in enumerate(right):
+        channel.setdefault(net, []).append(right_edge + CHANNEL_CLEAR + index * TRUNK_PITCH)
+
+    # HEIGHTS, FROM THE BOTTOM UP
+    band = CapBand(["refoutp", "refoutn", "outp", "outn", "refcmcp", "refcmcn", "cmc"])
+    tallest = max(size(cmfb[name])[1] for name in ("xcrp", "xcsp", "xcsn", "xcrn"))
+    band.place(tallest + 2000)
+    cmfb_width = cmfb_caps(canvas, cmfb, band, 0)
+    cursor = band.y + band.height() + ROW_GAP
+    for name in ("p4", "n3", "n2", "n1"):
+        mos.draw_row(canvas, rows[name], cursor)
+        cursor += rows[name].height() + ROW_GAP
+    array.y = cursor + 2000 + PLATE_MARGIN
+    draw_array(canvas, array)
+    cursor = array.extent()[3] + PLATE_MARGIN + 2500
+    for name in ("p1", "p2", "p3"):
+        mos.draw_row(canvas, rows[name], cursor)
+        cursor += rows[name].height() + ROW_GAP
+
+    # TOP PLATES TO THE INPUT PAIR
+    p1 = rows["p1"]
+    for net, gate in (("topp", "inn"), ("topn", "inp")):
+        x, top = array.exits[net]
+        track = p1.tracks[("below", gate)]
+        canvas.rect(kit.MET4, x - 500, top - 100, x + 500, track + 300)
+        via(canvas, kit.MET2, kit.MET4, x - 400, track - 150, x + 400, track + 150)
+        p1.reach[("below", gate)].append(x)
+
+    # ARRAY AND HOLD LOADS TO VSS BELOW
+    n1 = rows["n1"]
+    track = n1.tracks[("above", "vss")]
+    for tap_left, tap_top, tap_right in array.taps:
+        canvas.rect(kit.MET3, tap_left, track - 300, tap_right, tap_top + 100)
+        middle = snap((tap_left + tap_right) / 2)
+        cuts(canvas, kit.VIA2, tap_left, track - 150, tap_right, track + 150, 50)
+        n1.reach[("above", "vss")] += [tap_left, tap_right]
+        canvas.rect(kit.MET2, tap_left, track - 150, tap_right, track + 150)
+
+    # HOLD LOAD TOP PLATES TO THE OUTPUT TRUNKS
+    for net, trunk_x in (("outp", channel["outp"][0]), ("outn", channel["outn"][0])):
+        hx0, hy0, hx1, hy1 = array.holds[net]
+        middle = snap((hy0 + hy1) / 2)
+        edge = hx0 + 300 if trunk_x < hx0 else hx1 - 300
+        canvas.rect(kit.MET4, min(edge, trunk_x - 300), middle - 1000, max(edge, trunk_x + 300), middle + 1000)
+        cuts(canvas, kit.VIA3, trunk_x - 200, middle - 1000, trunk_x + 200, middle + 1000, 90)
+
+    # TRUNKS
+    everything = list(rows.values()) + [band]
+    trunks = []
+    for net, xs in channel.items():
+        for x in xs:
+            trunks.append(Trunk(net, x, everything))
+    n2 = rows["n2"]
+    n3, p4 = rows["n3"], rows["p4"]
+    side = snap(cmfb_width / 2) + 1500
+    trunks.append(Trunk("ibias", n2.x - 1500, [n2]))
+    local = [("vcm", -side), ("refcmcp", -side - TRUNK_PITCH), ("refoutp", -side - 2 * TRUNK_PITCH)]
+    local += [("refcmcn", side + TRUNK_PITCH), ("refoutn", side + 2 * TRUNK_PITCH)]
+    for net, x in local:
+        trunks.append(Trunk(net, x, [n3, p4, band]))
+    for trunk in trunks:
+        heights = []
+        for row in trunk.rows:
+            for (kind, net), y in row.tracks.items():
+                if net == trunk.net:
+                    heights.append(y)
+                    row.reach[(kind, net)].append(trunk.x)
+        if not heights:
+            raise ValueError(f"trunk {trunk.net} at {trunk.x} joins nothing")
+        route.draw_trunk(canvas, trunk.x, heights)
+        trunk.middle = snap((min(heights) + max(heights)) / 2)
+
+    for row in everything:
+        route.draw_tracks(canvas, row)
+
+    # WELLS
+    for names in (("p1", "p2", "p3"), ("p4",)):
+        rings = [rows[name].ring for name in names]
+        canvas.rect(
+            kit.NWELL,
+            min(r[0] for r in rings) - 400,
+            min(r[1] for r in rings) - 400,
+            max(r[2] for r in rings) + 400,
+            max(r[3] for r in rings) + 400,
+        )
+
+    # LABELS
+    labels = dict(array.ports)
+    for net, (x, top) in array.exits.items():
+        labels[net] = (kit.MET4, x, top)
+    for trunk in trunks:
+        if trunk.net not in labels:
+            labels[trunk.net] = (kit.MET3, trunk.x, trunk.middle)
+    for row in everything:
+        for (kind, net), y in row.tracks.items():
+            if net not in labels:
+                xs = row.points.get((kind, net), []) + row.reach.get((kind, net), [])
+                labels[net] = (kit.MET2, min(xs), y)
+    for net in PORTS + PROBED:
+        if net not in labels:
+            raise ValueError(f"no metal to label {net} on")
+        layer, x, y = labels[net]
+        canvas.label(layer, net, x, y)
+    return canvas
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "core.gds"))
+    args = parser.parse_args()
+    canvas = build()
+    library = gdstk.Library()
+    library.add(canvas.cell("core"))
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+
+
+if __name__ == "__main__":
+    main()
