@@ -59,7 +59,7 @@ class Array:
     def bounds(self):
         """Everything drawn, hold loads included."""
         x0, y0, x1, y1 = self.extent()
-        hold_width, hold_length = self.hold
+        hold_width = self.hold[0]
         return (
             x0 - HOLD_GAP - hold_width - PLATE_MARGIN,
             y0 - PLATE_MARGIN,
@@ -100,7 +100,7 @@ def draw_array(canvas, array):
     array.exits = {"topp": (v0, top), "topn": (v4, top)}
 
     # BOTTOM PLATES
-    h1, h2, h3 = array.channel_y(1), array.channel_y(2), array.channel_y(3)
+    h1, h3 = array.channel_y(1), array.channel_y(3)
     v1, v3 = array.channel_x(2), array.channel_x(4)
     h2_upper = array.bottom(1) - CLEAR - half
     h2_lower = array.bottom(2) + a + CLEAR + half
@@ -130,8 +130,6 @@ def draw_array(canvas, array):
     array.ports["botn"] = (kit.MET3, exit_right, h3)
 
     # DUMMY RING ON VSS
-    ring = [(0, column) for column in range(6)] + [(row, 5) for row in (1, 2, 3)]
-    ring += [(3, column) for column in range(4, -1, -1)] + [(row, 0) for row in (2, 1)]
     metal3 = set()
     metal4 = set()
     for column in range(5):

@@ -19,6 +19,7 @@ ROW_GAP = 800
 TRUNK_PITCH = 900
 CHANNEL_CLEAR = 2000  # channel trunks to the outermost MIM edge
 CAP_GAP = 3000  # between the CMFB capacitors
+CAPS_CLEAR = 2000  # CMFB capacitors below their first track
 
 
 @dataclass
@@ -39,15 +40,13 @@ def schematic():
     return {name: {d.name: d for d in circuits[name].devices} for name in ("ota", "cmfb", "sampling_caps")}
 
 
-def unit(device, most, fingers=None):
+def unit(device, most):
     drain, gate, source, body = device.nodes
     kind = "nfet" if "nfet" in device.model else "pfet"
     rail = "vss" if kind == "nfet" else "vdd"
     if body != rail:
         raise ValueError(f"{device.name}: body on {body}, the layout ties it to {rail}")
     count, width, length = mos.split(device.params["w"], device.params["l"], most)
-    if fingers is not None:
-        count, width = fingers, snap(device.params["w"] * 1000 / fingers)
     return Unit(drain, gate, source, count, width, length, kind, device.model.endswith("_lvt"), device.name)
 
 
@@ -66,6 +65,12 @@ def pick(devices, *names):
     return [devices[name] for name in names]
 
 
+def balance(left, right, count):
+    """Space at one end of a row, so the matched units between these end groups sit on the axis."""
+    slack = sum(u.span for u in left) - sum(u.span for u in right)
+    return {count: slack} if slack > 0 else {0: -slack}
+
+
 def build_rows(ota, cmfb):
     rows = {}
 
@@ -77,11 +82,11 @@ def build_rows(ota, cmfb):
     rows["p1"] = Row(
         tail[:2] + [dummy(pair[0])] + pair + [dummy(pair[0])] + tail[2:],
         "pfet", "vdd",
-        ["vdd", "tail", "fold_n", "fold_p"],
-        ["vdd", "vbp", "inn", "inp"],
+        ["vdd", "tail", "shield", "fold_p", "fold_n", "shield"],
+        ["vdd", "vbp", "shield", "inn", "inp", "shield"],
     )
 
-    # LOADS AND CASCODES
+    # LOADS, CASCODES AND BIAS
     load = interleave(
         [unit(d, 7) for d in pick(ota, "xmlp1", "xmlp2", "xmlp3", "xmlp4")],
         [unit(d, 7) for d in pick(ota, "xmln1", "xmln2", "xmln3", "xmln4")],
@@ -92,19 +97,17 @@ def build_rows(ota, cmfb):
         [unit(d, 7) for d in pick(ota, "xmqn1", "xmqn2", "xmqn3", "xmqn4")],
         "ABBABAAB",
     )
+    # PMOS bias at both ends, with the slack on the shorter side
+    bias_left = [unit(d, 7) for d in pick(ota, "xmdp", "xmdpc", "xmpcd")]
+    bias_right = [unit(d, 7) for d in pick(ota, "xmncp", "xmrefp", "xmrefpc")]
+    p2_units = bias_left + [dummy(cascode[0])] + cascode[:4] + [dummy(load[0])] + load
+    p2_units += [dummy(load[0])] + cascode[4:] + [dummy(cascode[0])] + bias_right
     rows["p2"] = Row(
-        [dummy(cascode[0])] + cascode[:4] + [dummy(load[0])] + load + [dummy(load[0])] + cascode[4:] + [dummy(cascode[0])],
+        p2_units,
         "pfet", "vdd",
-        ["vdd", "loadp", "loadn", "outp", "outn"],
+        ["vdd", "loadp", "loadn", "shield", "outp", "outn", "shield", "vbp", "vbpx", "refx", "vbref", "vbnc", "vbpc"],
         ["vdd", "vbp", "vbpc"],
-    )
-
-    # PMOS BIAS
-    rows["p3"] = Row(
-        [unit(d, 7) for d in pick(ota, "xmpcd", "xmncp", "xmdp", "xmdpc", "xmrefpc", "xmrefp")],
-        "pfet", "vdd",
-        ["vdd", "vbp", "vbpx", "refx", "vbref", "vbnc", "vbpc"],
-        ["vdd", "vbp", "vbpc"],
+        balance(bias_left, bias_right, len(p2_units)),
     )
 
     # FOLDING SINKS
@@ -121,7 +124,7 @@ def build_rows(ota, cmfb):
     rows["n1"] = Row(
         [dummy(sink_cmc[0])] + sink_cmc[:4] + [dummy(sink_ref[0])] + sink_ref + [dummy(sink_ref[0])] + sink_cmc[4:] + [dummy(sink_cmc[0])],
         "nfet", "vss",
-        ["vss", "fold_p", "fold_n"],
+        ["vss", "fold_p", "fold_n", "shield"],
         ["vss", "vbref", "cmc"],
     )
 
@@ -133,11 +136,13 @@ def build_rows(ota, cmfb):
     )
     bias_left = [unit(d, 7) for d in pick(ota, "xmref", "xmbp", "xmpcn")]
     bias_right = [unit(d, 7) for d in pick(ota, "xmrefd", "xmrefnc", "xmncd")]
+    n2_units = bias_left + [dummy(cascode_n[0])] + cascode_n + [dummy(cascode_n[0])] + bias_right
     rows["n2"] = Row(
-        bias_left + [dummy(cascode_n[0])] + cascode_n + [dummy(cascode_n[0])] + bias_right,
+        n2_units,
         "nfet", "vss",
-        ["vss", "fold_p", "fold_n", "outp", "outn", "ibias", "vbp", "vbpc", "refy", "vbref", "vbnc"],
+        ["vss", "fold_p", "fold_n", "shield", "outp", "outn", "shield", "ibias", "vbp", "vbpc", "refy", "vbref", "vbnc"],
         ["vss", "vbnc", "ibias", "vbref"],
+        balance(bias_left, bias_right, len(n2_units)),
     )
 
     # CMFB SWITCHES
@@ -145,18 +150,23 @@ def build_rows(ota, cmfb):
     right = ("cmcn", "outn", "refn", "vcmn")
     switch_n = [unit(cmfb[f"x{name}n"], 4) for name in left + right]
     switch_p = [unit(cmfb[f"x{name}p"], 4) for name in left + right]
-    cmfb_nets = ["refoutp", "refoutn", "refcmcp", "refcmcn", "vcm", "vbref", "outp", "outn", "cmc"]
+    # both rows and the CMFB capacitors share one band of tracks
+    band = ["vss", "vdd", "refoutp", "refoutn", "shield", "refcmcp", "refcmcn", "shield"]
+    band += ["outp", "outn", "shield", "vcm", "vbref", "cmc"]
     rows["n3"] = Row(
         [dummy(switch_n[0])] + switch_n + [dummy(switch_n[0])],
         "nfet", "vss",
-        ["vss"] + cmfb_nets,
+        band,
         ["vss", "p1", "p2"],
+        closed=True,
     )
     rows["p4"] = Row(
         [dummy(switch_p[0])] + switch_p + [dummy(switch_p[0])],
         "pfet", "vdd",
-        ["vdd"] + cmfb_nets,
+        band,
         ["vdd", "p1b", "p2b"],
+        shield="vss",
+        closed=True,
     )
     return rows
 
@@ -164,61 +174,48 @@ def build_rows(ota, cmfb):
 # CMFB CAPACITOR ARRAY
 
 
-@dataclass
-class CapBand:
-    """Metal2 tracks above the CMFB capacitors."""
-
-    order: list
-    y: int = 0
-    tracks: dict = field(default_factory=dict)
-    points: dict = field(default_factory=dict)
-    reach: dict = field(default_factory=dict)
-
-    def height(self):
-        return mos.TRACK_PITCH * (len(self.order) - 1) + mos.TRACK_WIDTH
-
-    def place(self, y):
-        self.y = y
-        for index, net in enumerate(self.order):
-            self.tracks[("band", net)] = y + mos.TRACK_WIDTH // 2 + index * mos.TRACK_PITCH
-            self.reach.setdefault(("band", net), [])
-
-
-def cmfb_caps(canvas, cmfb, band, base):
-    """Refresh and sense capacitors side by side, mirrored about the axis."""
+def cmfb_caps(canvas, cmfb, row, top):
+    """Refresh and sense capacitors side by side, mirrored about the axis, under the band they share with the switches."""
     order = ["xcrp", "xcsp", "xcsn", "xcrn"]
     widths = [size(cmfb[name])[0] for name in order]
-    lengths = [size(cmfb[name])[1] for name in order]
     total = sum(widths) + CAP_GAP * (len(order) - 1)
     x = snap(-total / 2)
-    boxes = []
-    for name, width, length in zip(order, widths, lengths):
+    for name, width in zip(order, widths):
+        length = size(cmfb[name])[1]
         top_net, bottom_net = cmfb[name].nodes
-        mim_unit(canvas, x, base, width, length)
-        boxes.append((name, top_net, bottom_net, x, width, length))
-        x += width + CAP_GAP
-    for name, top_net, bottom_net, x, width, length in boxes:
+        mim_unit(canvas, x, top - length, width, length)
         mirrored = x > 0
         quarter = snap(width / 4)
         bottom_x = x + (width - quarter if mirrored else quarter)
         top_x = x + (quarter if mirrored else width - quarter)
+
         # bottom plate straight up to its track
-        track = band.tracks[("band", bottom_net)]
-        canvas.rect(kit.MET3, bottom_x - 300, base + length, bottom_x + 300, track + 200)
+        track = row.tracks[("above", bottom_net)]
+        canvas.rect(kit.MET3, bottom_x - 300, top, bottom_x + 300, track + 200)
         canvas.rect(kit.VIA2, bottom_x - 100, track - 100, bottom_x + 100, track + 100)
-        band.reach[("band", bottom_net)].append(bottom_x)
+        row.reach[("above", bottom_net)].append(bottom_x)
+
         # top plate up on metal4, down to metal2 clear of the MIM edge
-        track = band.tracks[("band", top_net)]
-        canvas.rect(kit.MET4, top_x - 400, base + length - 1000, top_x + 400, track + 400)
+        track = row.tracks[("above", top_net)]
+        canvas.rect(kit.MET4, top_x - 400, top - 1000, top_x + 400, track + 400)
         via(canvas, kit.MET2, kit.MET4, top_x - 250, track - 150, top_x + 250, track + 150)
-        band.reach[("band", top_net)].append(top_x)
+        row.reach[("above", top_net)].append(top_x)
+        x += width + CAP_GAP
     return total
+
+
+def share_band(rows):
+    """Rows side by side whose source and drain bands are one set of tracks."""
+    for name in rows[0].above:
+        xs = [x for row in rows for x in row.points.get(("above", name), [])]
+        for row in rows:
+            row.reach[("above", name)] += xs
 
 
 # FLOORPLAN
 
 
-def build(overrides=None):
+def build():
     devices = schematic()
     ota, cmfb, caps = devices["ota"], devices["cmfb"], devices["sampling_caps"]
     rows = build_rows(ota, cmfb)
@@ -233,8 +230,14 @@ def build(overrides=None):
     x0, _, x1, _ = array.extent()
     array.x = snap(-(x1 - x0) / 2)
 
-    for row in rows.values():
-        mos.place_row(row, snap(-row.width() / 2))
+    # CMFB SWITCHES BESIDE ITS CAPACITORS
+    caps_width = sum(size(cmfb[name])[0] for name in ("xcrp", "xcsp", "xcsn", "xcrn")) + 3 * CAP_GAP
+    n3, p4 = rows["n3"], rows["p4"]
+    mos.place_row(n3, snap(-caps_width / 2) - CAP_GAP - n3.width())
+    mos.place_row(p4, snap(caps_width / 2) + CAP_GAP)
+    for name in ("p1", "p2", "n1", "n2"):
+        mos.place_row(rows[name], snap(-rows[name].width() / 2))
+    share_band([n3, p4])
 
     # CHANNELS BESIDE THE ARRAY
     left_edge, _, right_edge, _ = array.bounds()
@@ -247,18 +250,18 @@ def build(overrides=None):
         channel.setdefault(net, []).append(right_edge + CHANNEL_CLEAR + index * TRUNK_PITCH)
 
     # HEIGHTS, FROM THE BOTTOM UP
-    band = CapBand(["refoutp", "refoutn", "outp", "outn", "refcmcp", "refcmcn", "cmc"])
-    tallest = max(size(cmfb[name])[1] for name in ("xcrp", "xcsp", "xcsn", "xcrn"))
-    band.place(tallest + 2000)
-    cmfb_width = cmfb_caps(canvas, cmfb, band, 0)
-    cursor = band.y + band.height() + ROW_GAP
-    for name in ("p4", "n3", "n2", "n1"):
+    band = max(row.band_offset() for row in (n3, p4))
+    for row in (n3, p4):
+        mos.draw_row(canvas, row, band - row.band_offset())
+    cmfb_caps(canvas, cmfb, n3, band - CAPS_CLEAR)
+    cursor = max(row.y + row.height() for row in (n3, p4)) + ROW_GAP
+    for name in ("n2", "n1"):
         mos.draw_row(canvas, rows[name], cursor)
         cursor += rows[name].height() + ROW_GAP
     array.y = cursor + 2000 + PLATE_MARGIN
     draw_array(canvas, array)
     cursor = array.extent()[3] + PLATE_MARGIN + 2500
-    for name in ("p1", "p2", "p3"):
+    for name in ("p1", "p2"):
         mos.draw_row(canvas, rows[name], cursor)
         cursor += rows[name].height() + ROW_GAP
 
@@ -271,12 +274,11 @@ def build(overrides=None):
         via(canvas, kit.MET2, kit.MET4, x - 400, track - 150, x + 400, track + 150)
         p1.reach[("below", gate)].append(x)
 
-    # ARRAY AND HOLD LOADS TO VSS BELOW
+    # DUMMY RING DOWN TO VSS
     n1 = rows["n1"]
     track = n1.tracks[("above", "vss")]
     for tap_left, tap_top, tap_right in array.taps:
         canvas.rect(kit.MET3, tap_left, track - 300, tap_right, tap_top + 100)
-        middle = snap((tap_left + tap_right) / 2)
         cuts(canvas, kit.VIA2, tap_left, track - 150, tap_right, track + 150, 50)
         n1.reach[("above", "vss")] += [tap_left, tap_right]
         canvas.rect(kit.MET2, tap_left, track - 150, tap_right, track + 150)
@@ -290,26 +292,20 @@ def build(overrides=None):
         cuts(canvas, kit.VIA3, trunk_x - 200, middle - 1000, trunk_x + 200, middle + 1000, 90)
 
     # TRUNKS
-    everything = list(rows.values()) + [band]
+    everything = list(rows.values())
     trunks = []
     for net, xs in channel.items():
         for x in xs:
             trunks.append(Trunk(net, x, everything))
     n2 = rows["n2"]
-    n3, p4 = rows["n3"], rows["p4"]
-    side = snap(cmfb_width / 2) + 1500
     trunks.append(Trunk("ibias", n2.x - 1500, [n2]))
-    local = [("vcm", -side), ("refcmcp", -side - TRUNK_PITCH), ("refoutp", -side - 2 * TRUNK_PITCH)]
-    local += [("refcmcn", side + TRUNK_PITCH), ("refoutn", side + 2 * TRUNK_PITCH)]
-    for net, x in local:
-        trunks.append(Trunk(net, x, [n3, p4, band]))
     for trunk in trunks:
         heights = []
         for row in trunk.rows:
-            for (kind, net), y in row.tracks.items():
-                if net == trunk.net:
+            for (kind, name), y in row.tracks.items():
+                if row.net(name) == trunk.net and not (kind == "below" and row.closed):
                     heights.append(y)
-                    row.reach[(kind, net)].append(trunk.x)
+                    row.reach[(kind, name)].append(trunk.x)
         if not heights:
             raise ValueError(f"trunk {trunk.net} at {trunk.x} joins nothing")
         route.draw_trunk(canvas, trunk.x, heights)
@@ -319,7 +315,7 @@ def build(overrides=None):
         route.draw_tracks(canvas, row)
 
     # WELLS
-    for names in (("p1", "p2", "p3"), ("p4",)):
+    for names in (("p1", "p2"), ("p4",)):
         rings = [rows[name].ring for name in names]
         canvas.rect(
             kit.NWELL,
@@ -337,10 +333,10 @@ def build(overrides=None):
         if trunk.net not in labels:
             labels[trunk.net] = (kit.MET3, trunk.x, trunk.middle)
     for row in everything:
-        for (kind, net), y in row.tracks.items():
-            if net not in labels:
-                xs = row.points.get((kind, net), []) + row.reach.get((kind, net), [])
-                labels[net] = (kit.MET2, min(xs), y)
+        for (kind, name), y in row.tracks.items():
+            if name not in labels and not name.startswith("shield"):
+                xs = row.points.get((kind, name), []) + row.reach.get((kind, name), [])
+                labels[name] = (kit.MET2, min(xs), y)
     for net in PORTS + PROBED:
         if net not in labels:
             raise ValueError(f"no metal to label {net} on")

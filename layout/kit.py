@@ -1,5 +1,4 @@
-# Layer numbers from the kit's layers_def.py, sizes in nm
-
+# LAYERS, AS IN THE KIT'S LAYERS_DEF.PY
 NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -21,7 +20,6 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
-BOUNDARY = (235, 4)
 
 LABEL = {
     LI: (67, 5),
@@ -32,10 +30,10 @@ LABEL = {
     MET5: (72, 5),
 }
 
+# SIZES IN NM
 GRID = 5
 
-# CONTACT AND VIA CUTS
-# cut size, cut spacing, enclosure below, enclosure above
+# CUT SIZE AND SPACING
 CUTS = {
     LICON: (170, 170),
     MCON: (170, 190),
@@ -56,5 +54,4 @@ STACK = [
 
 METALS = [LI, MET1, MET2, MET3, MET4, MET5]
 
-MIN_WIDTH = {LI: 170, MET1: 140, MET2: 140, MET3: 300, MET4: 300, MET5: 1600}
 MIN_AREA = {LI: 56100, MET1: 83000, MET2: 67600, MET3: 240000, MET4: 240000, MET5: 4000000}

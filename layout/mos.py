@@ -11,11 +11,14 @@ TAP_WIDTH = 410
 STRIPE = 260  # metal1 over each source or drain
 UNIT_GAP = 500
 RING_GAP = 500
+TRACK_WIDTH = 300
+TRACK_PITCH = 600
+BAND_GAP = 450  # ring to the first track centre
 
 
 @dataclass
 class Unit:
-    """A diffusion island with nf fingers, source at both ends."""
+    """One diffusion island of fingers, starting with a source."""
 
     drain: str
     gate: str
@@ -28,7 +31,7 @@ class Unit:
     tag: str = ""
     x: int = 0
     y: int = 0  # bottom of the diffusion
-    columns: list = field(default_factory=list)  # (x centre, net)
+    columns: list = field(default_factory=list)  # x centre, net and extent of each stripe
     bar: tuple = ()
 
     @property
@@ -101,17 +104,24 @@ def draw_unit(canvas, unit):
     canvas.rect(kit.NPC, bar_left - 50, licon_bottom - 100, bar_right + 50, licon_top + 100)
     canvas.rect(kit.LI, bar_left, licon_bottom, bar_right, licon_top)
     cuts(canvas, kit.MCON, bar_left, licon_bottom - 95, bar_right, licon_top + 95, 95)
-    bar = canvas.rect(kit.MET1, bar_left, licon_bottom - 60, bar_right, licon_top + 60)
-    unit.bar = bar
+    unit.bar = canvas.rect(kit.MET1, bar_left, licon_bottom - 60, bar_right, licon_top + 60)
     return unit
 
 
-def unit_bottom(unit):
-    return unit.y - BAR_GAP - 170 - 80
+def number_shields(order):
+    """Each "shield" in a track order becomes a track of its own name."""
+    count = 0
+    named = []
+    for name in order:
+        if name == "shield":
+            count += 1
+            name = f"shield{count}"
+        named.append(name)
+    return named
 
-TRACK_WIDTH = 300
-TRACK_PITCH = 600
-BAND_GAP = 450  # ring to the first track centre
+
+def net_of(name, shield):
+    return shield if name.startswith("shield") else name
 
 
 @dataclass
@@ -121,15 +131,24 @@ class Row:
     units: list
     kind: str
     rail: str
-    above: list  # net order of the source and drain band, rail first
-    below: list  # net order of the gate band, rail first
+    above: list  # track order of the source and drain band, rail first
+    below: list  # track order of the gate band, rail first
     gaps: dict = field(default_factory=dict)  # extra space before a unit index
+    shield: str = ""  # net of the shield tracks, the rail by default
+    closed: bool = False  # the gate band stays inside the row's own width
     x: int = 0
     y: int = 0  # bottom of the lowest gate track
     tracks: dict = field(default_factory=dict)  # (band, net) -> y
     points: dict = field(default_factory=dict)  # (band, net) -> [x] of vias down to metal1
     reach: dict = field(default_factory=dict)  # (band, net) -> [x] the track must also cover
     ring: tuple = ()
+
+    def __post_init__(self):
+        self.above = number_shields(self.above)
+        self.below = number_shields(self.below)
+
+    def net(self, name):
+        return net_of(name, self.shield or self.rail)
 
     def inner_width(self):
         total = sum(unit.span for unit in self.units) + UNIT_GAP * (len(self.units) - 1)
@@ -149,6 +168,10 @@ class Row:
 
     def width(self):
         return self.inner_width() + 2 * (RING_GAP + TAP_WIDTH)
+
+    def band_offset(self):
+        """Height from the bottom of the row to its first source and drain track."""
+        return self.height() - TRACK_WIDTH // 2 - TRACK_PITCH * (len(self.above) - 1)
 
 
 def column_x(unit, column):
@@ -203,10 +226,9 @@ def draw_row(canvas, row, y):
         for centre, net, bottom, top in unit.columns:
             track = row.tracks[("above", net)]
             canvas.rect(kit.MET1, centre - STRIPE // 2, bottom, centre + STRIPE // 2, track + 160)
-        left, bottom, right, top = unit.bar
         centre = bar_x(unit)
         track = row.tracks[("below", unit.gate)]
-        canvas.rect(kit.MET1, centre - STRIPE // 2, track - 160, centre + STRIPE // 2, top)
+        canvas.rect(kit.MET1, centre - STRIPE // 2, track - 160, centre + STRIPE // 2, unit.bar[3])
 
     implant = kit.NSDM if row.kind == "nfet" else kit.PSDM
     first, last = row.units[0], row.units[-1]
