@@ -7,8 +7,8 @@ from layout.mim import CONTACT_INSET, PLATE_MARGIN, mim_unit
 GAP = 5400  # between MIM edges, two metal3 tracks and their clearance
 TRACK = 1000
 CLEAR = 1400  # metal3 to a MIM edge of another plate
-STRAP = 1000  # metal4 strap of a top plate across the other side's units
-STRAP_SPACE = 500
+STRAP = 800  # metal4 strap of a top plate across the other side's units
+STRAP_SPACE = 1000
 BRIDGE = 4000
 HOLD_GAP = 5400
 

@@ -83,7 +83,7 @@ def build_rows(ota, cmfb):
         tail[:2] + [dummy(pair[0])] + pair + [dummy(pair[0])] + tail[2:],
         "pfet", "vdd",
         ["vdd", "tail", "shield", "fold_p", "fold_n", "shield"],
-        ["vdd", "vbp", "shield", "inn", "inp", "shield"],
+        ["vdd", "vbp", "shield", "inn", "shield", "inp", "shield"],
     )
 
     # LOADS, CASCODES AND BIAS
