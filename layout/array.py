@@ -12,7 +12,8 @@ STRAP_SPACE = 1000
 BRIDGE = 4000
 HOLD_GAP = 5400
 
-# Units A (botp, topp) and B (botn, topn) in rows 1 and 2, dummies round them
+# Units A (botp, topp) and B (botn, topn) in rows 1 and 2, dummies round them.
+# The plate routing below is drawn for exactly this pattern.
 PATTERN = ["DDDDDD", "DABBAD", "DBAABD", "DDDDDD"]
 
 
@@ -130,6 +131,8 @@ def draw_array(canvas, array):
     array.ports["botn"] = (kit.MET3, exit_right, h3)
 
     # DUMMY RING ON VSS
+    # Metal3 bridges stay out of the bottom plate exits and metal4 bridges out of
+    # the top plate exits. Via3 joins the two where both cross a channel.
     metal3 = set()
     metal4 = set()
     for column in range(5):
@@ -162,6 +165,8 @@ def draw_array(canvas, array):
     # HOLD LOADS, OUTP LOW ON THE LEFT AND OUTN HIGH ON THE RIGHT
     hold_width, hold_length = array.hold
     x0, y0, x1, y1 = array.extent()
+    if y0 + hold_length + PLATE_MARGIN + CLEAR > h1 - half or y1 - hold_length - PLATE_MARGIN - CLEAR < h3 + half:
+        raise ValueError("hold loads reach the bottom plate exits beside the array")
     left = x0 - HOLD_GAP - hold_width
     right = x1 + HOLD_GAP
     mim_unit(canvas, left, y0, hold_width, hold_length)

@@ -1,5 +1,5 @@
 import argparse
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -175,7 +175,7 @@ def build_rows(ota, cmfb):
 
 
 def cmfb_caps(canvas, cmfb, row, top):
-    """Refresh and sense capacitors side by side, mirrored about the axis, under the band they share with the switches."""
+    """Refresh and sense capacitors in one row, mirrored about the axis, below the switch band."""
     order = ["xcrp", "xcsp", "xcsn", "xcrn"]
     widths = [size(cmfb[name])[0] for name in order]
     total = sum(widths) + CAP_GAP * (len(order) - 1)
@@ -201,7 +201,6 @@ def cmfb_caps(canvas, cmfb, row, top):
         via(canvas, kit.MET2, kit.MET4, top_x - 250, track - 150, top_x + 250, track + 150)
         row.reach[("above", top_net)].append(top_x)
         x += width + CAP_GAP
-    return total
 
 
 def share_band(rows):

@@ -39,15 +39,6 @@ class Canvas:
             cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
         return cell
 
-    def bounds(self, layers=None):
-        boxes = [s[1:] for s in self.shapes if layers is None or s[0] in layers]
-        return (
-            min(b[0] for b in boxes),
-            min(b[1] for b in boxes),
-            max(b[2] for b in boxes),
-            max(b[3] for b in boxes),
-        )
-
 
 def cuts(canvas, cut, x0, y0, x1, y1, enclosure, space=None):
     """Fill a region with as many cuts as fit, centred, and return how many."""
