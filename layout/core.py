@@ -20,6 +20,7 @@ TRUNK_PITCH = 900
 CHANNEL_CLEAR = 2000  # channel trunks to the outermost MIM edge
 CAP_GAP = 3000  # between the CMFB capacitors
 CAPS_CLEAR = 2000  # CMFB capacitors below their first track
+CMFB_CAPS = ["xcrp", "xcrpb", "xcsp", "xcsn", "xcrnb", "xcrn"]
 
 
 @dataclass
@@ -146,12 +147,14 @@ def build_rows(ota, cmfb):
     )
 
     # CMFB SWITCHES
-    left = ("vcmp", "refp", "outp", "cmcp")
-    right = ("cmcn", "outn", "refn", "vcmn")
-    switch_n = [unit(cmfb[f"x{name}n"], 4) for name in left + right]
-    switch_p = [unit(cmfb[f"x{name}p"], 4) for name in left + right]
+    # refresh pair A outside, pair B inside, the n side mirrored
+    left = [f"{name}{{}}{pair}" for pair in ("", "b") for name in ("vcmp", "refp", "outp", "cmcp")]
+    right = [f"{name}{{}}{pair}" for pair in ("b", "") for name in ("cmcn", "outn", "refn", "vcmn")]
+    switch_n = [unit(cmfb["x" + name.format("n")], 4) for name in left + right]
+    switch_p = [unit(cmfb["x" + name.format("p")], 4) for name in left + right]
     # both rows and the CMFB capacitors share one band of tracks
     band = ["vss", "vdd", "refoutp", "refoutn", "shield", "refcmcp", "refcmcn", "shield"]
+    band += ["refoutpb", "refoutnb", "shield", "refcmcpb", "refcmcnb", "shield"]
     band += ["outp", "outn", "shield", "vcm", "vbref", "cmc"]
     rows["n3"] = Row(
         [dummy(switch_n[0])] + switch_n + [dummy(switch_n[0])],
@@ -176,7 +179,7 @@ def build_rows(ota, cmfb):
 
 def cmfb_caps(canvas, cmfb, row, top):
     """Refresh and sense capacitors in one row, mirrored about the axis, below the switch band."""
-    order = ["xcrp", "xcsp", "xcsn", "xcrn"]
+    order = CMFB_CAPS
     widths = [size(cmfb[name])[0] for name in order]
     total = sum(widths) + CAP_GAP * (len(order) - 1)
     x = snap(-total / 2)
@@ -230,7 +233,7 @@ def build():
     array.x = snap(-(x1 - x0) / 2)
 
     # CMFB SWITCHES BESIDE ITS CAPACITORS
-    caps_width = sum(size(cmfb[name])[0] for name in ("xcrp", "xcsp", "xcsn", "xcrn")) + 3 * CAP_GAP
+    caps_width = sum(size(cmfb[name])[0] for name in CMFB_CAPS) + (len(CMFB_CAPS) - 1) * CAP_GAP
     n3, p4 = rows["n3"], rows["p4"]
     mos.place_row(n3, snap(-caps_width / 2) - CAP_GAP - n3.width())
     mos.place_row(p4, snap(caps_width / 2) + CAP_GAP)
