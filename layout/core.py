@@ -18,6 +18,7 @@ PROBED = ["cmc", "vbref"]
 ROW_GAP = 800
 TRUNK_PITCH = 900
 CHANNEL_CLEAR = 2000  # channel trunks to the outermost MIM edge
+FINGER = 20  # widest finger in um; fewer fingers keep the extracted core quick to simulate
 CAP_GAP = 3000  # between the CMFB capacitors
 CAPS_CLEAR = 2000  # CMFB capacitors below their first track
 CMFB_CAPS = ["xcrp", "xcrpb", "xcsp", "xcsn", "xcrnb", "xcrn"]
@@ -76,9 +77,9 @@ def build_rows(ota, cmfb):
     rows = {}
 
     # INPUT PAIR AND TAIL
-    pair_a = [unit(d, 7) for d in pick(ota, "xmip1", "xmip2", "xmip3", "xmip4")]
-    pair_b = [unit(d, 7) for d in pick(ota, "xmin1", "xmin2", "xmin3", "xmin4")]
-    tail = [unit(d, 7) for d in pick(ota, "xmt1", "xmt2", "xmt3", "xmt4")]
+    pair_a = [unit(d, FINGER) for d in pick(ota, "xmip1", "xmip2", "xmip3", "xmip4")]
+    pair_b = [unit(d, FINGER) for d in pick(ota, "xmin1", "xmin2", "xmin3", "xmin4")]
+    tail = [unit(d, FINGER) for d in pick(ota, "xmt1", "xmt2", "xmt3", "xmt4")]
     pair = interleave(pair_a, pair_b, "ABBABAAB")
     rows["p1"] = Row(
         tail[:2] + [dummy(pair[0])] + pair + [dummy(pair[0])] + tail[2:],
@@ -89,18 +90,18 @@ def build_rows(ota, cmfb):
 
     # LOADS, CASCODES AND BIAS
     load = interleave(
-        [unit(d, 7) for d in pick(ota, "xmlp1", "xmlp2", "xmlp3", "xmlp4")],
-        [unit(d, 7) for d in pick(ota, "xmln1", "xmln2", "xmln3", "xmln4")],
+        [unit(d, FINGER) for d in pick(ota, "xmlp1", "xmlp2", "xmlp3", "xmlp4")],
+        [unit(d, FINGER) for d in pick(ota, "xmln1", "xmln2", "xmln3", "xmln4")],
         "ABBABAAB",
     )
     cascode = interleave(
-        [unit(d, 7) for d in pick(ota, "xmqp1", "xmqp2", "xmqp3", "xmqp4")],
-        [unit(d, 7) for d in pick(ota, "xmqn1", "xmqn2", "xmqn3", "xmqn4")],
+        [unit(d, FINGER) for d in pick(ota, "xmqp1", "xmqp2", "xmqp3", "xmqp4")],
+        [unit(d, FINGER) for d in pick(ota, "xmqn1", "xmqn2", "xmqn3", "xmqn4")],
         "ABBABAAB",
     )
     # PMOS bias at both ends, with the slack on the shorter side
-    bias_left = [unit(d, 7) for d in pick(ota, "xmdp", "xmdpc", "xmpcd")]
-    bias_right = [unit(d, 7) for d in pick(ota, "xmncp", "xmrefp", "xmrefpc")]
+    bias_left = [unit(d, FINGER) for d in pick(ota, "xmdp", "xmdpc", "xmpcd")]
+    bias_right = [unit(d, FINGER) for d in pick(ota, "xmncp", "xmrefp", "xmrefpc")]
     p2_units = bias_left + [dummy(cascode[0])] + cascode[:4] + [dummy(load[0])] + load
     p2_units += [dummy(load[0])] + cascode[4:] + [dummy(cascode[0])] + bias_right
     rows["p2"] = Row(
@@ -113,13 +114,13 @@ def build_rows(ota, cmfb):
 
     # FOLDING SINKS
     sink_ref = interleave(
-        [unit(d, 7) for d in pick(ota, "xmsp1", "xmsp2", "xmsp3", "xmsp4")],
-        [unit(d, 7) for d in pick(ota, "xmsn1", "xmsn2", "xmsn3", "xmsn4")],
+        [unit(d, FINGER) for d in pick(ota, "xmsp1", "xmsp2", "xmsp3", "xmsp4")],
+        [unit(d, FINGER) for d in pick(ota, "xmsn1", "xmsn2", "xmsn3", "xmsn4")],
         "ABBABAAB",
     )
     sink_cmc = interleave(
-        [unit(d, 7) for d in pick(ota, "xmsp5", "xmsp6", "xmsp7", "xmsp8")],
-        [unit(d, 7) for d in pick(ota, "xmsn5", "xmsn6", "xmsn7", "xmsn8")],
+        [unit(d, FINGER) for d in pick(ota, "xmsp5", "xmsp6", "xmsp7", "xmsp8")],
+        [unit(d, FINGER) for d in pick(ota, "xmsn5", "xmsn6", "xmsn7", "xmsn8")],
         "ABBABAAB",
     )
     rows["n1"] = Row(
@@ -131,12 +132,12 @@ def build_rows(ota, cmfb):
 
     # NMOS CASCODES AND BIAS
     cascode_n = interleave(
-        [unit(d, 7) for d in pick(ota, "xmcp1", "xmcp2")],
-        [unit(d, 7) for d in pick(ota, "xmcn1", "xmcn2")],
+        [unit(d, FINGER) for d in pick(ota, "xmcp1", "xmcp2")],
+        [unit(d, FINGER) for d in pick(ota, "xmcn1", "xmcn2")],
         "ABBA",
     )
-    bias_left = [unit(d, 7) for d in pick(ota, "xmref", "xmbp", "xmpcn")]
-    bias_right = [unit(d, 7) for d in pick(ota, "xmrefd", "xmrefnc", "xmncd")]
+    bias_left = [unit(d, FINGER) for d in pick(ota, "xmref", "xmbp", "xmpcn")]
+    bias_right = [unit(d, FINGER) for d in pick(ota, "xmrefd", "xmrefnc", "xmncd")]
     n2_units = bias_left + [dummy(cascode_n[0])] + cascode_n + [dummy(cascode_n[0])] + bias_right
     rows["n2"] = Row(
         n2_units,
