@@ -10,34 +10,40 @@ corner_ss := ss_cold
 corner_ff := ff_hot
 at_temp := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: setup fft trim step noise loop power startup clocks switch test signoff check
+.PHONY: setup fft trim step noise loop power startup clocks switch test gds layout picture crossings signoff check
 
 setup:
 	/usr/bin/python3 -m venv .venv
 	.venv/bin/pip install -q -e ".[test]"
 
-fft step noise loop power startup clocks switch:
+fft step noise loop power startup clocks switch: gds
 	signoff sim $(CONFIG) $@ --corner $(corner_$(CORNER)) --samples 0 $(at_temp)
 
-trim:
+trim: gds
 	signoff sim $(CONFIG) trim --corner $(corner_$(CORNER)) --samples 2 --seed $(SEED) --at temp=$(or $(TEMP),27)
 
 test:
 	python3 -m pytest -q
 
-signoff:
+gds:
+	python3 -m layout.core --out build/gds/core.gds
+
+layout: gds
+	signoff run signoff/core.toml -j $(JOBS)
+
+picture: gds
+	python3 -m layout.plot build/gds/core.gds doc/core_layout.png
+
+crossings: gds
+	signoff run signoff/outside/crossings.toml -j $(JOBS)
+
+signoff: gds
 	signoff run $(CONFIG) -j $(JOBS)
 
-check: test
+check: test gds
 	status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config -j $(JOBS) || status=1; \
 	done; \
 	exit $$status
-
-.PHONY: layout
-layout:
-	python3 -m layout.core --out build/gds/core.gds
-	python3 -m layout.plot build/gds/core.gds doc/core_layout.png
-	signoff run signoff/core.toml
