@@ -10,11 +10,14 @@ corner_ss := ss_cold
 corner_ff := ff_hot
 at_temp := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: setup fft trim step noise loop power startup clocks switch test signoff check
+.PHONY: setup tables fft trim step noise loop power startup clocks switch test signoff check
 
 setup:
 	/usr/bin/python3 -m venv .venv
 	.venv/bin/pip install -q -e ".[test]"
+
+tables:
+	python3 -m tubahold.tables
 
 fft step noise loop power startup clocks switch:
 	signoff sim $(CONFIG) $@ --corner $(corner_$(CORNER)) $(at_temp)

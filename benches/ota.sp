@@ -1,124 +1,176 @@
-ota block testbench
+ota of the core in its hold loop: unity-gain frequency, gain over the swing, slew
+.include cells/core.spice
+.options itl1=1000
 
-* SUPPLIES AND REFERENCES
-vsupa vdda 0 {vdd}
-vsupb vddb 0 {vdd}
-vsupi vddi 0 {vdd}
-vvcm vcmsrc 0 0.85
-rvcm vcmsrc vcm 1k
-xcvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-vvcmi vcmisrc 0 0.5
-rvcmi vcmisrc vcmi 1k
-xcvcmi vcmi 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-iba vddi ibiasa 20u
-ibb vddi ibiasb 20u
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* REFERENCES
+vref vcm_src 0 0.85
+rref vcm_src vcm 20
+xdecap vcm vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+xbias vcm vcmi ibias vdd vss bias
 
 * HOLD PHASE LEVELS
-vp1 p1 0 0
-vp1b p1b 0 {vdd}
-vp1a p1a 0 0
-vp1ab p1ab 0 {vdd}
-vp2 p2 0 {vdd}
-vp2b p2b 0 0
+von on 0 {vdd}
+voff off 0 0
 
-* CLOSED LOOP IN HOLD
-* A source between the flip switch and the bottom plate steps the held value.
-xcore topp topn yp yn outp outn vcm ibiasa foldap foldan p1 p1b p2 p2b vdda 0 core
-xsw topp topn xp xn outp outn vcmi p1 p1b p1a p1ab p2 p2b vdda 0 switches
-vstepp yp xp pwl(0 0 20n 0 20.1n 0.4 100n 0.4 100.1n -0.4)
-vstepn yn xn pwl(0 0 20n 0 20.1n -0.4 100n -0.4 100.1n 0.4)
-xlap outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xlan outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-rtopp topp vcmi 1g
-rtopn topn vcmi 1g
-rcmap outp cmap 1g
-rcman outn cman 1g
-ecmap cmap xcore.cmc vcm xcore.vbref 1
-ecman cman xcore.cmc vcm xcore.vbref 1
+* TRIM AT CODE 16
+xtrim vcm on off off off off fold_p fold_n vdd vss trim_dac
 
-* OPEN LOOP INTO 2 PF
-vinb inbp inbm dc 0 ac 1
-einp inpb vcmi inbp 0 0.5
-einn innb vcmi inbp 0 -0.5
-rinp inpb inpbr 100
-rinn innb innbr 100
-xotab inpbr innbr outbp outbn cmcb foldbp foldbn ibiasb vbrefb vddb 0 ota
-xcmfbb outbp outbn cmcb vcm vbrefb p1 p1b p2 p2b vddb 0 cmfb
-xlbp outbp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xlbn outbn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-rcmbp outbp cmbp 1g
-rcmbn outbn cmbn 1g
-ecmbp cmbp cmcb vcm vbrefb 1
-ecmbn cmbn cmcb vcm vbrefb 1
-vinbm inbm 0 0
+* DEVICE UNDER TEST
+xcore topp topn botp botn outp outn vcm ibias fold_p fold_n off on on off vdd vss core
+xswitches topp topn flipp flipn outp outn vcmi off on off on on off vdd vss switches
+rinp vcm inp 50
+rinn vcm inn 50
+xinp inp botp off on vdd vss bootstrap_switch
+xinn inn botn off on vdd vss bootstrap_switch
 
-* TRIM DAC ON THE OPEN-LOOP COPY
-xtrim vcm trim4 trim3 trim2 trim1 trim0 foldbp foldbn vddb 0 trim_dac
-vtrim4 trim4 0 {vdd}
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+* STIMULUS
+* Sources between the flip switches and the bottom plates drive the closed loop.
+* The held output moves by minus their step, so the second step is full scale.
+vdrivep botp flipp dc 0 ac 0.5 pwl(0 0 20n 0 20.1n 0.4 100n 0.4 100.1n -0.4)
+vdriven botn flipn dc 0 ac 0.5 180 pwl(0 0 20n 0 20.1n -0.4 100n -0.4 100.1n 0.4)
+
+* LOAD
+xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* OUTPUT HOLD FOR GBW
+* These capacitors are altered from 1 aF to 100 nF to hold both outputs at AC
+* ground, so the current in each holding source, less the current that comes
+* back through the flip switch, is the OTA's own output current.
+vholdp outp holdp 0
+vholdn outn holdn 0
+choldp holdp vss 1e-18
+choldn holdn vss 1e-18
+
+* ESTIMATED WIRE LOADS
+cw_botp botp vss 90f
+cw_botn botn vss 90f
+cw_topp topp vss 15f
+cw_topn topn vss 15f
+cw_outp outp vss 50f
+cw_outn outn vss 50f
+cw_foldp fold_p vss 20f
+cw_foldn fold_n vss 20f
+cw_vcmi vcmi vss 20f
+cw_ibias ibias vss 20f
+
+* DC PATHS
+* The top plates and the control node only see capacitors in hold. 100 Mohm to
+* vcmi and 20 Gohm across each sampling capacitor give the top plates the level
+* the switched circuit keeps. The differential source in the top-plate paths
+* moves the outputs for the gain sweep.
+vsweepp sweepp vcmi dc 0
+vsweepn sweepn vcmi dc 0
+rtopp topp sweepp 100meg
+rtopn topn sweepn 100meg
+rfbp botp topp 20g
+rfbn botn topn 20g
+* Each sense capacitor's refresh, as a battery of vcm - vbref in 1 Gohm
+rrefp outp refp 1g
+rrefn outn refn 1g
+erefp refp xcore.cmc vcm xcore.vbref 1
+erefn refn xcore.cmc vcm xcore.vbref 1
 
 .control
+save all
 op
-let ota_ma = -i(vsupb)*1e3
-echo "ota_ma = $&ota_ma"
-let supply = v(vddb)
-set supply = "$&supply"
-print v(outbp) v(outbn) v(outp) v(outn) v(topp) v(topn) v(xcore.cmc) v(xcore.vbref) v(cmcb)
-print v(xotab.vbp) v(xotab.vbpc) v(xotab.vbnc) v(foldbp) v(xotab.loadp) v(xotab.tail) v(ibiasb)
+let offsets = vector(4)
+let offsets[0] = abs(v(outp) - v(vcm))
+let offsets[1] = abs(v(outn) - v(vcm))
+let offsets[2] = abs(v(topp) - v(vcmi))
+let offsets[3] = abs(v(topn) - v(vcmi))
+let worst_mv = vecmax(offsets) * 1e3
+let supply_ma = -i(vsupply) * 1e3
+echo "op_worst_mv = $&worst_mv"
+echo "supply_ma = $&supply_ma"
+print v(outp) v(outn) v(topp) v(topn) v(vcmi) v(xcore.cmc) v(xcore.vbref) v(fold_p) v(fold_n)
+print v(xcore.xota.loadp) v(xcore.xota.tail) v(xcore.xota.vbp) v(xcore.xota.vbpc) v(xcore.xota.vbnc) v(ibias)
+if vecmax(offsets) > 0.02
+  echo "operating point outside 20 mV of vcm and vcmi: no figure"
+  quit 1
+end
 
-dc vinbm -4m 4m 20u
-let vod = v(outbp) - v(outbn)
-let gain = deriv(vod)
-let gain_db = db(abs(gain)+1e-3)
-meas dc gain_mid_db find gain_db when vod=0
-meas dc gain_hi_db find gain_db when vod=0.8
-meas dc gain_lo_db find gain_db when vod=-0.8
-meas dc gain_sign find gain when vod=0
-meas dc vos16 when vod=0
-set vos16 = "$&vos16"
-echo "gain_mid_db = $&gain_mid_db"
-echo "gain_swing_db = $&gain_hi_db"
-echo "gain_swing_low_db = $&gain_lo_db"
-echo "gain_sign = $&gain_sign"
+* GAIN WITH THE REAL LOAD
+ac dec 40 10k 3g
+let gain = (v(outp) - v(outn)) / (v(topn) - v(topp))
+let gain_db = db(gain)
+meas ac ugf_hz when gain_db=0
+meas ac ac_gain_db find gain_db at=10k
+let ugf_mhz = ugf_hz / 1e6
+echo "ugf_mhz = $&ugf_mhz"
 
-* one trim step, input referred, then at the held output (beta 0.86)
-alter vtrim0 dc=$supply
-dc vinbm -2m 2m 20u
-let vod = v(outbp) - v(outbn)
-meas dc vos17 when vod=0
-let trim_step_mv = ($vos16 - vos17)*1e3/0.86
-echo "trim_step_mv = $&trim_step_mv"
-alter vtrim0 dc=0
-alter vtrim4 dc=0
-dc vinbm -20m 20m 200u
-let vod = v(outbp) - v(outbn)
-meas dc vos0 when vod=0
-alter vtrim4 dc=$supply
-let trim_range_mv = ($vos16 - vos0)*1e3/0.86
-echo "trim_code0_mv = $&trim_range_mv"
-
-ac dec 20 1k 3g
-let aol = v(outbp) - v(outbn)
-let aol_db = db(aol)
-meas ac gbw_hz when aol_db=0
-meas ac dc_db find aol_db at=1k
-let gbw_mhz = gbw_hz/1e6
+* GAIN INTO THE SIZER'S LOAD
+* gbw_mhz is the frequency at which the OTA's output current, into 2 pF per
+* side and nothing else, gives unity differential gain.
+alter choldp 100n
+alter choldn 100n
+ac dec 40 1meg 3g
+let current = (i(vholdp) - i(vdrivep)) - (i(vholdn) - i(vdriven))
+let gain_2p = current / (2 * pi * frequency * 2p * (v(topn) - v(topp)))
+let gain_2p_db = db(gain_2p)
+meas ac gbw_hz when gain_2p_db=0
+let gbw_mhz = gbw_hz / 1e6
 echo "gbw_mhz = $&gbw_mhz"
-echo "ac_gain_db = $&dc_db"
+alter choldp 1e-18
+alter choldn 1e-18
 
+* GAIN OVER THE SWING
+* Secant steps on the sweep source put the outputs 0.4 V from vcm, and the gain
+* is read there at 100 Hz, far below the dominant pole. Control variables are
+* strings because vectors stay with the plot of the op that made them.
+ac lin 1 100 100
+let gain_mid_db = db((v(outp) - v(outn)) / (v(topn) - v(topp)))
+echo "gain_mid_db = $&gain_mid_db"
+set swing_db = "$&gain_mid_db"
+foreach target 0.8 -0.8
+  set x0 = 0
+  set y0 = 0
+  let guess = -($target) / 200
+  set x1 = "$&guess"
+  set miss = 1
+  repeat 12
+    alter vsweepp dc=$x1
+    op
+    let y1 = v(outp) - v(outn)
+    let miss = y1 - ($target)
+    let x2 = ($x1) - miss * (($x1) - ($x0)) / (y1 - ($y0))
+    set x0 = "$x1"
+    set y0 = "$&y1"
+    set x1 = "$&x2"
+    set miss = "$&miss"
+    if abs(miss) < 0.002
+      break
+    end
+  end
+  ac lin 1 100 100
+  let gain_db = db((v(outp) - v(outn)) / (v(topn) - v(topp)))
+  echo "gain at $target V differential, $&gain_db dB"
+  if abs($miss) > 0.002
+    echo "outputs did not reach $target V: no gain figure"
+    quit 1
+  end
+  if gain_db < $swing_db
+    set swing_db = "$&gain_db"
+  end
+end
+echo "gain_swing_db = $swing_db"
+alter vsweepp dc=0
+
+* SLEW
+* Read between the quarter points of the full-scale step, per side.
 tran 20p 160n
 let vo = v(outp) - v(outn)
-let dvo = deriv(vo)
+meas tran vstart avg vo from=90n to=100n
 meas tran vfinal avg vo from=150n to=160n
-meas tran slew_max max dvo from=100.6n to=130n
-let slew_vus = slew_max/2e6
+let lower = vstart + 0.25 * (vfinal - vstart)
+let upper = vstart + 0.75 * (vfinal - vstart)
+meas tran tlower when vo=lower rise=1 from=100n
+meas tran tupper when vo=upper rise=1 from=100n
+let slew_vus = 0.5 * (upper - lower) / (tupper - tlower) / 1e6
 echo "slew_vus = $&slew_vus"
-let err = abs(vo - vfinal)
-meas tran tsettle when err=0.8m fall=last from=100n to=150n
-let settle_ns = (tsettle - 100.1n)*1e9
-echo "settle_ns = $&settle_ns"
 .endc
 .end

@@ -1,88 +1,93 @@
 .subckt ota inp inn outp outn cmc fold_p fold_n ibias vbref vdd vss
 * v(outp) - v(outn) = A (v(inp) - v(inn)): inp steers fold_n, inn steers fold_p
+* Widths are written by python -m tubahold.size --gbw 120e6 --cl 2e-12, so a
+* change of size goes into the sizer and not into these lines.
 
 * BIAS REFERENCE
-xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 20 uA, two sink units
-xmbp vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmdpc vbp vbpc vbpx vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmdp vbpx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; two load units at the load drain voltage
+xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 20 uA at tt, gm/ID near 16
+xmbp vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmdpc vbp vbpc vbpx vdd sky130_fd_pr__pfet_01v8 w=84.7 l=0.5 ad=24.563 as=24.563 pd=169.98 ps=169.98
+xmdp vbpx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25.95 l=1 ad=7.5255 as=7.5255 pd=52.48 ps=52.48 ; the loads' density, drain held at their level by xmdpc
 
 * SINK REFERENCE
 * Both halves of this branch are cascoded like the signal path, so a balanced
-* CMFB puts cmc within a few millivolts of vbref.
-xmrefp refx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmrefpc vbref vbpc refx vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmrefnc vbref vbnc refy vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmrefd refy vbref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; one sink unit
+* CMFB puts cmc within 5 mV of vbref from ss_cold to ff_hot.
+xmrefp refx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.95 l=1 ad=3.7555 as=3.7555 pd=26.48 ps=26.48
+xmrefpc vbref vbpc refx vdd sky130_fd_pr__pfet_01v8 w=42.35 l=0.5 ad=12.2815 as=12.2815 pd=85.28 ps=85.28
+xmrefnc vbref vbnc refy vss sky130_fd_pr__nfet_01v8 w=18.4 l=1 ad=5.336 as=5.336 pd=37.38 ps=37.38
+xmrefd refy vbref vss vss sky130_fd_pr__nfet_01v8 w=7 l=1.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; half an ibias at the sinks' density
 
 * CASCODE BIAS
-xmncp vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmncd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.7 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak diode, folding nodes near 0.25 V
-xmpcn vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpcd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; weak diode, loads near 0.22 V
+* Each diode carries two ibias, because the cascode gates put about 3.3 pF on
+* vbnc and on vbpc, and at half an ibias these recovered too slowly from each
+* hold step.
+xmncp vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=51.9 l=1 ad=15.051 as=15.051 pd=104.38 ps=104.38
+xmncd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 ; folding nodes at 0.21 V at tt, 0.17 V at ss_cold, 0.28 V at ss_hot_rlow
+xmpcn vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmpcd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=46.75 l=2 ad=13.5575 as=13.5575 pd=94.08 ps=94.08 ; loads 0.21 V below vdd at tt, 0.16 V at ss_cold, 0.27 V at ss_hot_rlow
 
 * TAIL
-xmt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; 300 uA in four
-xmt2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xmt3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xmt4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xmt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=110.3 l=1 ad=31.987 as=31.987 pd=221.18 ps=221.18 ; 340 uA at tt in four, at the loads' density
+xmt2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=110.3 l=1 ad=31.987 as=31.987 pd=221.18 ps=221.18
+xmt3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=110.3 l=1 ad=31.987 as=31.987 pd=221.18 ps=221.18
+xmt4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=110.3 l=1 ad=31.987 as=31.987 pd=221.18 ps=221.18
 
 * INPUT PAIR
-xmip1 fold_n inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58 ; lvt fits the 0.5 V input common mode
-xmip2 fold_n inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
-xmip3 fold_n inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
-xmip4 fold_n inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
-xmin1 fold_p inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
-xmin2 fold_p inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
-xmin3 fold_p inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
-xmin4 fold_p inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=55 l=0.5 ad=15.95 as=15.95 pd=110.58 ps=110.58
+xmip1 fold_n inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=73.05 l=0.5 ad=21.1845 as=21.1845 pd=146.68 ps=146.68 ; lvt fits the 0.5 V input common mode, gm/ID near 18 at ss_cold
+xmip2 fold_n inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=73.05 l=0.5 ad=21.1845 as=21.1845 pd=146.68 ps=146.68
+xmip3 fold_n inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=73.05 l=0.5 ad=21.1845 as=21.1845 pd=146.68 ps=146.68
+xmip4 fold_n inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=73.05 l=0.5 ad=21.1845 as=21.1845 pd=146.68 ps=146.68
+xmin1 fold_p inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=73.05 l=0.5 ad=21.1845 as=21.1845 pd=146.68 ps=146.68
+xmin2 fold_p inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=73.05 l=0.5 ad=21.1845 as=21.1845 pd=146.68 ps=146.68
+xmin3 fold_p inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=73.05 l=0.5 ad=21.1845 as=21.1845 pd=146.68 ps=146.68
+xmin4 fold_p inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=73.05 l=0.5 ad=21.1845 as=21.1845 pd=146.68 ps=146.68
 
 * FOLDING SINKS
 * Half of each sink is steered by the CMFB on cmc, half sits on vbref. The cmc
-* half is narrower, so cmc balances at vbref with the trim DAC's mid-code current
-* in the folding nodes and the output common mode lands on vcm.
-xmsp1 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1.5 ad=6.525 as=6.525 pd=45.58 ps=45.58 ; 1.5 um keeps gm/ID near 10, since the sinks set most of the hold noise
-xmsp2 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xmsp3 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xmsp4 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xmsp5 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=1.5 ad=5.655 as=5.655 pd=39.58 ps=39.58 ; narrower than the vbref half to make room for the trim current at code 16
-xmsp6 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=1.5 ad=5.655 as=5.655 pd=39.58 ps=39.58
-xmsp7 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=1.5 ad=5.655 as=5.655 pd=39.58 ps=39.58
-xmsp8 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=1.5 ad=5.655 as=5.655 pd=39.58 ps=39.58
-xmsn1 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xmsn2 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xmsn3 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xmsn4 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xmsn5 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=1.5 ad=5.655 as=5.655 pd=39.58 ps=39.58
-xmsn6 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=1.5 ad=5.655 as=5.655 pd=39.58 ps=39.58
-xmsn7 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=1.5 ad=5.655 as=5.655 pd=39.58 ps=39.58
-xmsn8 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=1.5 ad=5.655 as=5.655 pd=39.58 ps=39.58
+* half is 0.93 times as wide, which leaves room for the trim DAC's mid-code
+* current, so the output common mode lands on vcm.
+xmsp1 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28 ; 1.5 um for flicker noise, gm/gds near 35 at tt and at ss_hot_rlow
+xmsp2 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
+xmsp3 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
+xmsp4 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
+xmsp5 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08 ; cmc half
+xmsp6 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08
+xmsp7 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08
+xmsp8 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08
+xmsn1 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
+xmsn2 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
+xmsn3 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
+xmsn4 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
+xmsn5 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08
+xmsn6 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08
+xmsn7 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08
+xmsn8 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08
 
 * NMOS CASCODES
-xmcp1 outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; 160 uA in two, long for output resistance
-xmcp2 outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmcn1 outn vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmcn2 outn vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmcp1 outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=165.65 l=1 ad=48.0385 as=48.0385 pd=331.88 ps=331.88 ; 180 uA at tt in two, gm/ID 16 at ss_hot_rlow holds gm/gds near 40 at 0.45 V out
+xmcp2 outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=165.65 l=1 ad=48.0385 as=48.0385 pd=331.88 ps=331.88
+xmcn1 outn vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=165.65 l=1 ad=48.0385 as=48.0385 pd=331.88 ps=331.88
+xmcn2 outn vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=165.65 l=1 ad=48.0385 as=48.0385 pd=331.88 ps=331.88
 
 * PMOS CASCODES
-xmqp1 outp vbpc loadp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 160 uA in four
-xmqp2 outp vbpc loadp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmqp3 outp vbpc loadp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmqp4 outp vbpc loadp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmqn1 outn vbpc loadn vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmqn2 outn vbpc loadn vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmqn3 outn vbpc loadn vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmqn4 outn vbpc loadn vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmqp1 outp vbpc loadp vdd sky130_fd_pr__pfet_01v8 w=190.6 l=0.5 ad=55.274 as=55.274 pd=381.78 ps=381.78 ; 180 uA at tt in four, gm/ID 14 at ss_hot_rlow holds gm/gds near 40 at 1.25 V out
+xmqp2 outp vbpc loadp vdd sky130_fd_pr__pfet_01v8 w=190.6 l=0.5 ad=55.274 as=55.274 pd=381.78 ps=381.78
+xmqp3 outp vbpc loadp vdd sky130_fd_pr__pfet_01v8 w=190.6 l=0.5 ad=55.274 as=55.274 pd=381.78 ps=381.78
+xmqp4 outp vbpc loadp vdd sky130_fd_pr__pfet_01v8 w=190.6 l=0.5 ad=55.274 as=55.274 pd=381.78 ps=381.78
+xmqn1 outn vbpc loadn vdd sky130_fd_pr__pfet_01v8 w=190.6 l=0.5 ad=55.274 as=55.274 pd=381.78 ps=381.78
+xmqn2 outn vbpc loadn vdd sky130_fd_pr__pfet_01v8 w=190.6 l=0.5 ad=55.274 as=55.274 pd=381.78 ps=381.78
+xmqn3 outn vbpc loadn vdd sky130_fd_pr__pfet_01v8 w=190.6 l=0.5 ad=55.274 as=55.274 pd=381.78 ps=381.78
+xmqn4 outn vbpc loadn vdd sky130_fd_pr__pfet_01v8 w=190.6 l=0.5 ad=55.274 as=55.274 pd=381.78 ps=381.78
 
 * PMOS LOADS
-xmlp1 loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 160 uA in four, gm/ID near 12
-xmlp2 loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmlp3 loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmlp4 loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmln1 loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmln2 loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmln3 loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmln4 loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmlp1 loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58.4 l=1 ad=16.936 as=16.936 pd=117.38 ps=117.38 ; 180 uA at tt in four, gm/ID 11 at tt and 8 at ss_hot_rlow
+xmlp2 loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58.4 l=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
+xmlp3 loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58.4 l=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
+xmlp4 loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58.4 l=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
+xmln1 loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58.4 l=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
+xmln2 loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58.4 l=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
+xmln3 loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58.4 l=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
+xmln4 loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58.4 l=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
 
 * HOLD LOAD
 xclp outp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF hold load: kT/C of the OTA noise stays under budget at ff_hot with cap low
