@@ -89,8 +89,8 @@ echo "op_worst_mv = $&worst_mv"
 echo "supply_ma = $&supply_ma"
 print v(outp) v(outn) v(topp) v(topn) v(vcmi) v(xcore.cmc) v(xcore.vbref) v(fold_p) v(fold_n)
 print v(xcore.xota.loadp) v(xcore.xota.tail) v(xcore.xota.vbp) v(xcore.xota.vbpc) v(xcore.xota.vbnc) v(ibias)
-if vecmax(offsets) > 0.02
-  echo "operating point outside 20 mV of vcm and vcmi: no figure"
+if vecmax(offsets) > 0.01
+  echo "operating point outside 10 mV of vcm and vcmi: no figure"
   quit 1
 end
 

@@ -44,24 +44,24 @@ xmin4 fold_p inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=73.05 l=0.5 ad=21.1845 a
 
 * FOLDING SINKS
 * Half of each sink is steered by the CMFB on cmc, half sits on vbref. The cmc
-* half is 0.93 times as wide, which leaves room for the trim DAC's mid-code
+* half is 0.95 times as wide, which leaves room for the trim DAC's mid-code
 * current, so the output common mode lands on vcm.
 xmsp1 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28 ; 1.5 um for flicker noise, gm/gds near 35 at tt and at ss_hot_rlow
 xmsp2 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
 xmsp3 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
 xmsp4 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
-xmsp5 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08 ; cmc half
-xmsp6 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08
-xmsp7 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08
-xmsp8 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08
+xmsp5 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28 ; cmc half
+xmsp6 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28
+xmsp7 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28
+xmsp8 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28
 xmsn1 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
 xmsn2 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
 xmsn3 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
 xmsn4 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
-xmsn5 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08
-xmsn6 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08
-xmsn7 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08
-xmsn8 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=27.75 l=1.5 ad=8.0475 as=8.0475 pd=56.08 ps=56.08
+xmsn5 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28
+xmsn6 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28
+xmsn7 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28
+xmsn8 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28
 
 * NMOS CASCODES
 xmcp1 outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=165.65 l=1 ad=48.0385 as=48.0385 pd=331.88 ps=331.88 ; 180 uA at tt in two, gm/ID 16 at ss_hot_rlow holds gm/gds near 40 at 0.45 V out

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tubahold import size
+from tubahold import size, tables
 from tubahold.tables import DeviceTable, TableError
 
 CASES = Path(__file__).parent / "cases"
@@ -123,3 +123,30 @@ def test_check_passes_on_its_own_output_and_fails_on_another_width(netlist):
     text = netlist.read_text().replace("w=4.15 l=0.5", "w=4.2 l=0.5", 1)
     netlist.write_text(text)
     assert run(netlist, check=True) != 0
+
+
+def test_sweep_reduces_to_ratios(monkeypatch):
+    monkeypatch.setattr(tables, "LENGTHS", (0.5,))
+    monkeypatch.setattr(tables, "SOURCE_BULK", (0.0,))
+    rows = tables.reduce_sweep("pfet_01v8", CASES / "size_sweep.txt")
+    column = {name: index for index, name in enumerate(tables.COLUMNS)}
+    first, second = rows
+    assert first[column["vgs"]] == pytest.approx(0.6) and first[column["vds"]] == pytest.approx(0.4)
+    assert first[column["id_w"]] == pytest.approx(2e-6)  # 20 uA on the 10 um device
+    assert first[column["gm_id"]] == pytest.approx(10)
+    assert first[column["gm_gds"]] == pytest.approx(50)
+    assert first[column["ft"]] == pytest.approx(2e-4 / (2 * math.pi * 2e-14))
+    assert first[column["delay"]] == pytest.approx(2e-14 * 1.8 / 2e-5)
+    assert second[column["gm_id"]] == pytest.approx(7.5)
+    assert second[column["vdsat"]] == pytest.approx(0.2)
+
+
+def test_sweep_with_a_missing_quantity_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(tables, "LENGTHS", (0.5,))
+    monkeypatch.setattr(tables, "SOURCE_BULK", (0.0,))
+    lines = (CASES / "size_sweep.txt").read_text().splitlines()
+    heading = lines[0].replace(" @m.xm0_0.msky130_fd_pr__pfet_01v8[vth]", "")
+    path = tmp_path / "sweep.txt"
+    path.write_text("\n".join([heading] + [line.rsplit(" ", 1)[0] for line in lines[1:]]) + "\n")
+    with pytest.raises(TableError, match="missing"):
+        tables.reduce_sweep("pfet_01v8", path)

@@ -28,8 +28,9 @@ CORNERS = {
 GBW_CORNERS = ("ss_hot", "ss_cold")
 HEADROOM_CORNER = "ss_hot_rlow"
 
-# Part of gm1 is lost to the folding-node pole before the output at the GBW,
-# so gm1 is sized this much above 2 pi GBW CL.
+# Part of gm1 is lost to the folding-node pole before the output at the GBW
+# (the OTA bench reads 87 % at ss_cold), so gm1 is sized this much above
+# 2 pi GBW CL, which also leaves room for the drawn core's wiring.
 GM_AT_GBW = 0.8
 
 # CHOICES
@@ -44,7 +45,7 @@ BIAS_WIDTH = 2.0  # narrower devices read 10 to 25 % below the tables, which are
 CASCODE_BIAS = 2.0  # current of each cascode bias diode, in units of ibias
 TAIL_LEAST = 15.0  # in units of ibias
 TAIL_MOST = 25.0
-CMC_SHARE = 0.93  # cmc half against the vbref half, so cmc stays within 10 mV of vbref with the trim DAC at code 16
+CMC_SHARE = 0.95  # cmc half against the vbref half, so cmc stays within 10 mV of vbref with the trim DAC at code 16
 
 
 @dataclass(frozen=True)

@@ -108,7 +108,7 @@ def bias_deck(process, temperature, supply, passives):
         "vref vcm 0 0.85",
         "xbias vcm vcmi iota vdd 0 bias",
         "vmeter iota load 0",
-        "xload load load 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 " + junctions(16),
+        "xload load load 0 0 sky130_fd_pr__nfet_01v8 w=15 l=1 " + junctions(15),
         ".control",
         "op",
         "print i(vmeter)",
@@ -133,8 +133,16 @@ def run_ngspice(deck, folder, name):
 def reduce_sweep(device, data_path):
     with open(data_path) as stream:
         names = stream.readline().split()
-    raw = np.loadtxt(data_path, skiprows=1)
+    try:
+        raw = np.loadtxt(data_path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise TableError(f"{data_path} is garbled: {error}") from None
     column = {name: index for index, name in enumerate(names)}
+    wanted = ["v(g)", "v(d)"] + [f"@m.{instance_name(i, j)}.msky130_fd_pr__{device}[{quantity}]"
+                                 for i in range(len(LENGTHS)) for j in range(len(SOURCE_BULK)) for quantity in QUANTITIES]
+    missing = [name for name in wanted if name not in column]
+    if missing or raw.shape[1] != len(names) or not np.all(np.isfinite(raw)):
+        raise TableError(f"{data_path} is garbled: {missing[0] + ' is missing' if missing else 'bad values'}")
     vgs = np.abs(raw[:, column["v(g)"]])
     vds = np.abs(raw[:, column["v(d)"]])
     rows = []
@@ -146,6 +154,7 @@ def reduce_sweep(device, data_path):
             gm = np.maximum(value["gm"], 1e-18)
             gds = np.maximum(value["gds"], 1e-18)
             cgg = np.maximum(value["cgg"], 1e-21)
+            # delay is the time the drain current takes to move the gate charge of a full swing
             rows.append(np.column_stack([
                 np.full_like(vgs, length), np.full_like(vgs, bulk), vgs, vds,
                 current / WIDTH, gm / current, gm / gds, gm / (2 * np.pi * cgg), cgg * SWEEP_TOP / current,
@@ -186,7 +195,7 @@ def build(output=OUTPUT):
 # LOOKUP
 
 class DeviceTable:
-    """One device at one corner: every quantity on a (length, vsb, vgs, vds) grid."""
+    """One device at one corner, every quantity on a grid of length, vsb, vgs and vds."""
 
     def __init__(self, path):
         path = Path(path)
