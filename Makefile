@@ -10,13 +10,19 @@ corner_ss := ss_cold
 corner_ff := ff_hot
 at_temp := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: setup fft trim step noise loop power startup clocks switch test gds layout picture crossings signoff check
+.PHONY: setup tables size-check fft trim step noise loop power startup clocks switch ota test gds layout picture crossings signoff check
 
 setup:
 	/usr/bin/python3 -m venv .venv
 	.venv/bin/pip install -q -e ".[test]"
 
-fft step noise loop power startup clocks switch: gds
+tables:
+	python3 -m tubahold.tables
+
+size-check: tables
+	python3 -m tubahold.size --gbw 120e6 --cl 2e-12 --check
+
+fft step noise loop power startup clocks switch ota: gds
 	signoff sim $(CONFIG) $@ --corner $(corner_$(CORNER)) --samples 0 $(at_temp)
 
 trim: gds
@@ -40,7 +46,7 @@ crossings: gds
 signoff: gds
 	signoff run $(CONFIG) -j $(JOBS)
 
-check: test gds
+check: test size-check gds
 	status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
