@@ -42,13 +42,13 @@ def schematic():
     return {name: {d.name: d for d in circuits[name].devices} for name in ("ota", "cmfb", "sampling_caps")}
 
 
-def unit(device, most):
+def unit(device, most, even=True):
     drain, gate, source, body = device.nodes
     kind = "nfet" if "nfet" in device.model else "pfet"
     rail = "vss" if kind == "nfet" else "vdd"
     if body != rail:
         raise ValueError(f"{device.name}: body on {body}, the layout ties it to {rail}")
-    count, width, length = mos.split(device.params["w"], device.params["l"], most)
+    count, width, length = mos.split(device.params["w"], device.params["l"], most, even)
     return Unit(drain, gate, source, count, width, length, kind, device.model.endswith("_lvt"), device.name)
 
 
@@ -151,8 +151,9 @@ def build_rows(ota, cmfb):
     # refresh pair A outside, pair B inside, the n side mirrored
     left = [f"{name}{{}}{pair}" for pair in ("", "b") for name in ("vcmp", "refp", "outp", "cmcp")]
     right = [f"{name}{{}}{pair}" for pair in ("b", "") for name in ("cmcn", "outn", "refn", "vcmn")]
-    switch_n = [unit(cmfb["x" + name.format("n")], 4) for name in left + right]
-    switch_p = [unit(cmfb["x" + name.format("p")], 4) for name in left + right]
+    # switches are single fingers, the fewest devices to simulate
+    switch_n = [unit(cmfb["x" + name.format("n")], 8, even=False) for name in left + right]
+    switch_p = [unit(cmfb["x" + name.format("p")], 8, even=False) for name in left + right]
     # both rows and the CMFB capacitors share one band of tracks
     band = ["vss", "vdd", "refoutp", "refoutn", "shield", "refcmcp", "refcmcn", "shield"]
     band += ["refoutpb", "refoutnb", "shield", "refcmcpb", "refcmcnb", "shield"]
