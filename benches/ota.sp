@@ -1,5 +1,9 @@
 ota of the core in its hold loop: unity-gain frequency, gain over the swing, slew
 .include cells/core.spice
+.include cells/bias.spice
+.include cells/trim_dac.spice
+.include cells/switches.spice
+.include cells/bootstrap_switch.spice
 .options itl1=1000
 
 * SUPPLIES

@@ -46,7 +46,8 @@ def split(width_um, length_um, most_um, even=True):
     """Finger count and finger width for a device of this total width."""
     width = width_um * 1000
     fingers = max(1, -(-int(round(width)) // int(most_um * 1000)))
-    if even and fingers % 2:
+    # a device that fits one finger keeps its own width, which sets its model bin
+    if even and fingers % 2 and fingers > 1:
         fingers += 1
     finger = snap(width / fingers)
     if finger < 420:
