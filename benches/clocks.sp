@@ -41,8 +41,8 @@ xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ANALYSIS
-.tran 5p 215n
-.save v(vdd) v(xdut.p1) v(xdut.p1b) v(xdut.p1a) v(xdut.p1ab) v(xdut.p2) v(xdut.p2b) i(vsupply)
+.tran 5p 230n
+.save v(vdd) v(clk) v(xdut.p1) v(xdut.p1b) v(xdut.p1a) v(xdut.p1ab) v(xdut.p2) v(xdut.p2b) i(vsupply)
 
 .control
 run
@@ -58,6 +58,7 @@ meas tran t_p1af when v(xdut.p1a)=$&half fall=1 td=150n
 meas tran t_p1abf when v(xdut.p1ab)=$&half rise=1 td=150n
 meas tran t_p2r when v(xdut.p2)=$&half rise=1 td=150n
 meas tran t_p2br when v(xdut.p2b)=$&half fall=1 td=150n
+meas tran t_clkr when v(clk)=$&half rise=1 td=200n
 meas tran t_p2f when v(xdut.p2)=$&half fall=1 td=200n
 meas tran t_p2bf when v(xdut.p2b)=$&half rise=1 td=200n
 meas tran t_p1r when v(xdut.p1)=$&half rise=1 td=200n
@@ -104,6 +105,7 @@ let skew_p1a_rise = (t_p1abr - t_p1ar)*1e12
 let skew_p2_rise = (t_p2br - t_p2r)*1e12
 let skew_p2_fall = (t_p2bf - t_p2f)*1e12
 let p2_width = (t_p2f - t_p2r)*1e9
+let p2_delay = (t_p2f - t_clkr)*1e9
 let slope = slope_max*1e12
 let supply = -i_avg*1e6
 
@@ -120,6 +122,7 @@ echo "skew_p1a_rise_ps = $&skew_p1a_rise"
 echo "skew_p2_rise_ps = $&skew_p2_rise"
 echo "skew_p2_fall_ps = $&skew_p2_fall"
 echo "p2_width_ns = $&p2_width"
+echo "p2_delay_ns = $&p2_delay"
 echo "slope_max_ps = $&slope"
 echo "macro_supply_ua = $&supply"
 .endc
