@@ -1,26 +1,45 @@
 .subckt trim_dac vcm trim4 trim3 trim2 trim1 trim0 fold_p fold_n vdd vss
 * REFERENCE
-* A follower matched to xfollow puts vcm across the resistor string, so the unit
-* current tracks 1/R like gm1 of the OTA and the step holds over temperature.
-xrpull1 vdd pull1 vss sky130_fd_pr__res_high_po w=1.41 l=24 ; same segment as the bias resistor
-xrpull2 pull1 pull2 vss sky130_fd_pr__res_high_po w=1.41 l=24
-xrpull3 pull2 pull3 vss sky130_fd_pr__res_high_po w=1.41 l=24
-xrpull4 pull3 pull4 vss sky130_fd_pr__res_high_po w=1.41 l=24
-xrpull5 pull4 pull5 vss sky130_fd_pr__res_high_po w=1.41 l=24
-xrpull6 pull5 pull6 vss sky130_fd_pr__res_high_po w=1.41 l=24
-xrpull7 pull6 lift vss sky130_fd_pr__res_high_po w=1.41 l=24
-xlift lift lift vcm vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; diode on vcm, about 11 uA
-xfollow mirror lift ref vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrset1 ref set1 vss sky130_fd_pr__res_high_po w=1.41 l=24 ; six segments, about 33 kohm
+* The amplifier holds the top of the resistor string at vcm, so the unit current is
+* vcm/R. With R matched to the bias resistor the step follows 1/gm1 of the OTA over
+* temperature, and the unit current does not move with the supply. vcm drives one
+* gate and nothing else.
+xrset1 ref set1 vss sky130_fd_pr__res_high_po w=1.41 l=24 ; 13 segments like the bias resistor, 76 kohm at tt
 xrset2 set1 set2 vss sky130_fd_pr__res_high_po w=1.41 l=24
 xrset3 set2 set3 vss sky130_fd_pr__res_high_po w=1.41 l=24
 xrset4 set3 set4 vss sky130_fd_pr__res_high_po w=1.41 l=24
 xrset5 set4 set5 vss sky130_fd_pr__res_high_po w=1.41 l=24
-xrset6 set5 vss vss sky130_fd_pr__res_high_po w=1.41 l=24
+xrset6 set5 set6 vss sky130_fd_pr__res_high_po w=1.41 l=24
+xrset7 set6 set7 vss sky130_fd_pr__res_high_po w=1.41 l=24
+xrset8 set7 set8 vss sky130_fd_pr__res_high_po w=1.41 l=24
+xrset9 set8 set9 vss sky130_fd_pr__res_high_po w=1.41 l=24
+xrset10 set9 set10 vss sky130_fd_pr__res_high_po w=1.41 l=24
+xrset11 set10 set11 vss sky130_fd_pr__res_high_po w=1.41 l=24
+xrset12 set11 set12 vss sky130_fd_pr__res_high_po w=1.41 l=24
+xrset13 set12 vss vss sky130_fd_pr__res_high_po w=1.41 l=24
+xpass1 ref drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; four fingers, 0.75 V clear of triode at ss, -40 C, 1.71 V
+xpass2 ref drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpass3 ref drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpass4 ref drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* AMPLIFIER
+xinref mirror ref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low threshold leaves the tail 0.3 V at ss, -40 C
+xinvcm drive vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadref mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadvcm drive mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail tail bias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcomp vdd drive vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.8 pF, overshoot under 5 % at every corner
+
+* AMPLIFIER BIAS
+* An always-on pull-up, so the loop has no zero-current state to start from.
+xbiasp bias vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 0.64 uA at tt, 0.46 uA at ss, -40 C
+xbiasn bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MIRROR
-xpdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcopy unit mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopy1 unit drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same as xpass, beside it
+xcopy2 unit drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy3 unit drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy4 unit drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xndiode1 unit unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sixteen units share the reference current
 xndiode2 unit unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndiode3 unit unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,6 +1,6 @@
 import pytest
 
-from tubahold.trim import MIDDLE, TOP, search
+from tubahold.trim import MIDDLE, TOP, larger_magnitude, search, step_per_code
 
 STEP = 0.8
 
@@ -91,3 +91,36 @@ def test_search_reads_each_code_once_and_then_reads_back():
     assert len(calls) <= 8
     assert calls[-1] == result.code
     assert len(set(calls[:-1])) == len(calls) - 1
+
+
+def test_step_is_the_slope_through_the_reads():
+    reads = [(code, linear(-5.3)(code)) for code in (16, 24, 20, 22, 23)]
+    assert step_per_code(reads) == pytest.approx(STEP)
+    assert step_per_code(list(reversed(reads))) == pytest.approx(STEP)
+    assert step_per_code([(9, 1.0), (17, -5.4)]) == pytest.approx(-0.8)
+
+
+def test_step_averages_a_repeated_code():
+    assert step_per_code([(20, 1.0), (20, 1.2), (21, 1.9)]) == pytest.approx(0.8)
+
+
+def test_step_refuses_one_code_or_a_garbled_read():
+    with pytest.raises(ValueError):
+        step_per_code([(20, 1.0), (20, 1.1)])
+    with pytest.raises(ValueError):
+        step_per_code([])
+    with pytest.raises(ValueError):
+        step_per_code([(20, 1.0), (21, float("nan"))])
+
+
+def test_supply_offset_is_the_larger_magnitude_in_both_orders():
+    assert larger_magnitude([0.3, -0.7]) == pytest.approx(0.7)
+    assert larger_magnitude([-0.7, 0.3]) == pytest.approx(0.7)
+    assert larger_magnitude([0.9, -0.2]) == pytest.approx(0.9)
+
+
+def test_supply_offset_refuses_a_missing_or_garbled_read():
+    with pytest.raises(ValueError):
+        larger_magnitude([])
+    with pytest.raises(ValueError):
+        larger_magnitude([0.2, float("nan")])

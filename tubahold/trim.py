@@ -1,5 +1,6 @@
 """Production offset trim: the tester's binary search of the five trim pins."""
 
+import math
 from dataclasses import dataclass, field
 
 BITS = 5
@@ -57,3 +58,25 @@ def search(read):
     # IN RANGE ONLY IF ZERO LIES BETWEEN THE LAST TWO CODES
     in_range = code < TOP and measure(code) < 0 <= measure(code + 1)
     return TrimResult(best, before, after, in_range, reads)
+
+
+def step_per_code(reads):
+    """Least-squares slope in mV per code through (code, offset) pairs of at least two codes."""
+    points = [(float(code), float(value)) for code, value in reads]
+    if not all(math.isfinite(code) and math.isfinite(value) for code, value in points):
+        raise ValueError(f"non-finite read among {reads}")
+    codes = {code for code, _ in points}
+    if len(codes) < 2:
+        raise ValueError(f"a step needs reads at two codes or more, got {sorted(codes)}")
+    mean_code = sum(code for code, _ in points) / len(points)
+    mean_value = sum(value for _, value in points) / len(points)
+    spread = sum((code - mean_code) ** 2 for code, _ in points)
+    return sum((code - mean_code) * (value - mean_value) for code, value in points) / spread
+
+
+def larger_magnitude(offsets):
+    """The offset of largest magnitude, as a magnitude."""
+    values = [float(value) for value in offsets]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError(f"no finite offsets in {offsets}")
+    return max(abs(value) for value in values)

@@ -14,6 +14,10 @@ PERIOD = 1 / held.FS
 FIRST_EDGE = 20e-9
 SETTLE_CYCLES = 11  # CMFB from the operating point, with margin on its 1 us
 CYCLES_PER_READ = 2  # the code changes early in p1; the second hold after it is read
+NOMINAL_SUPPLY = 1.80
+SUPPLY_ENDS = (1.71, 1.89)
+SUPPLY_SETTLE_CYCLES = 4  # after a supply step, before the first read at the new level
+STEP_SPAN = 8  # codes between the two reads that give the step at each supply end
 
 DECK = """tuba-hold trim at the tester
 .include {header}
@@ -41,22 +45,23 @@ rclk clk_src clk 100
 {trim_sources}
 
 * DEVICE UNDER TEST
-xdut vdd vss inp inn outp outn vcm clk trim4 trim3 trim2 trim1 trim0 tuba_hold
+vpin vcm vcm_pin 0
+xdut vdd vss inp inn outp outn vcm_pin clk trim4 trim3 trim2 trim1 trim0 tuba_hold
 
 * LOAD
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-.save v(outp) v(outn) v(clk)
+.save v(outp) v(outn) v(clk) i(vpin)
 .tran 100p {stop} 0 100p
 .end
 """
 
 
-def trim_sources(code, vdd):
+def trim_sources(code):
     lines = []
     for bit in reversed(range(trim.BITS)):
-        level = vdd if code >> bit & 1 else 0
+        level = "{vdd}" if code >> bit & 1 else 0
         lines.append(f"vtrim{bit} trim{bit}_src 0 {level}")
         lines.append(f"rtrim{bit} trim{bit}_src trim{bit} 1k")
     return "\n".join(lines)
@@ -75,13 +80,17 @@ class Tester:
         self.spice.run_until(time, first=not self.started)
         self.started = True
 
-    def read(self, code):
-        # CHANGE THE CODE EARLY IN P1
-        change = FIRST_EDGE + self.cycle * PERIOD + 5e-9
-        self._run_to(change)
+    def _change_time(self):
+        return FIRST_EDGE + self.cycle * PERIOD + 5e-9  # early in p1
+
+    def _set_pins(self, code):
         for bit in range(trim.BITS):
             level = self.vdd if code >> bit & 1 else 0
             self.spice.command(f"alter vtrim{bit} dc = {level}")
+
+    def read(self, code):
+        self._run_to(self._change_time())
+        self._set_pins(code)
 
         # READ AT THE END OF THE SECOND HOLD
         self.cycle += CYCLES_PER_READ
@@ -91,8 +100,37 @@ class Tester:
         _, ends = held.hold_ends(time, clock, self.vdd)
         differential = self.spice.vector("v(outp)") - self.spice.vector("v(outn)")
         value = float(np.interp(ends[-1], time, differential)) * 1e3
-        print(f"read: code {code:2d} gives {value:+.4f} mV")
+        print(f"read: code {code:2d} at {self.vdd:.2f} V gives {value:+.4f} mV")
         return value
+
+    def vcm_current(self):
+        """Mean current in uA that the macro draws from the vcm pin over the last two clock periods."""
+        time = self.spice.vector("time")
+        start, end = time[-1] - CYCLES_PER_READ * PERIOD, time[-1]
+        window = (time >= start) & (time <= end)
+        current = self.spice.vector("i(vpin)")
+        return float(np.trapezoid(current[window], time[window]) / (end - start)) * 1e6
+
+    def step_supply(self, supply, code):
+        """Steps the supply, the clock and the trim pins to a new level and lets the macro settle."""
+        self._run_to(self._change_time())
+        self.vdd = supply
+        self.spice.command(f"alter vsupply dc = {supply}")
+        self.spice.command(f"alter @vclk[pulse] = [ 0 {supply} {FIRST_EDGE} 200p 200p 49.8n 100n ]")
+        self._set_pins(code)
+        self.cycle += SUPPLY_SETTLE_CYCLES
+
+
+def supply_reads(tester, code):
+    """Offsets and steps at each end of the supply range with the code found at the nominal supply."""
+    far = code + STEP_SPAN if code < trim.MIDDLE else code - STEP_SPAN
+    offsets, steps = [], []
+    for supply in SUPPLY_ENDS:
+        tester.step_supply(supply, code)
+        offset = tester.read(code)
+        offsets.append(offset)
+        steps.append(trim.step_per_code([(code, offset), (far, tester.read(far))]))
+    return offsets, steps
 
 
 def main():
@@ -102,10 +140,11 @@ def main():
     root = Path.cwd()
 
     reads = 2 * trim.BITS + 2
-    stop = FIRST_EDGE + (SETTLE_CYCLES + CYCLES_PER_READ * reads + 1) * PERIOD
+    supply_cycles = len(SUPPLY_ENDS) * (SUPPLY_SETTLE_CYCLES + 2 * CYCLES_PER_READ)  # also covers the three reads at another temperature
+    stop = FIRST_EDGE + (SETTLE_CYCLES + CYCLES_PER_READ * reads + supply_cycles + 1) * PERIOD
     deck = folder / "trim.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
-                                first_edge=FIRST_EDGE, stop=stop, trim_sources=trim_sources(trim.MIDDLE, vdd)))
+                                first_edge=FIRST_EDGE, stop=stop, trim_sources=trim_sources(trim.MIDDLE)))
 
     spice = Ngspice(folder / "ngspice.log")
     for setting in ("num_threads=1", "ngbehavior=hsa", "ng_nomodcheck"):
@@ -118,6 +157,15 @@ def main():
     result = trim.search(tester.read)
     print(f"search: {result.note}")
 
+    step = trim.step_per_code(result.reads)
+    vcm_current = tester.vcm_current()
+
+    # SAME CODE AT BOTH ENDS OF THE SUPPLY RANGE
+    # Only a run at the tester's own supply and temperature makes these reads.
+    offsets, steps = [], []
+    if temp == TRIM_TEMP and abs(vdd - NOMINAL_SUPPLY) < 1e-6:
+        offsets, steps = supply_reads(tester, result.code)
+
     # READ AT THE TEMPERATURE OF THIS RUN WITH THE 27 C CODE
     before, after = result.offset_before, result.offset_after
     if temp != TRIM_TEMP:
@@ -126,11 +174,22 @@ def main():
         warm = Tester(spice, vdd)
         after = warm.read(result.code)
         before = warm.read(trim.MIDDLE)
+        far = result.code + STEP_SPAN if result.code < trim.MIDDLE else result.code - STEP_SPAN
+        step = trim.step_per_code([(result.code, after), (trim.MIDDLE, before), (far, warm.read(far))])
+        vcm_current = warm.vcm_current()
 
     print(f"code = {result.code}")
     print(f"trim_in_range = {int(result.in_range)}")
     print(f"offset_before_mv = {abs(before):.4f}")
     print(f"offset_after_mv = {abs(after):.4f}")
+    print(f"step_mv = {step:.4f}")
+    print(f"vcm_pin_ua = {vcm_current:.4f}")
+    if offsets:
+        print(f"offset_supply_mv = {trim.larger_magnitude(offsets):.4f}")
+        print(f"offset_low_supply_mv = {abs(offsets[0]):.4f}")
+        print(f"offset_high_supply_mv = {abs(offsets[1]):.4f}")
+        print(f"step_low_supply_mv = {steps[0]:.4f}")
+        print(f"step_high_supply_mv = {steps[1]:.4f}")
     spice.close()
     return 0
 
