@@ -77,6 +77,9 @@ class Tester:
         self.started = False
 
     def _run_to(self, time):
+        # A resume at the time already reached would run on to the end and restart.
+        if self.started and self.spice.vector("time")[-1] >= time * (1 - 1e-9):
+            return
         self.spice.run_until(time, first=not self.started)
         self.started = True
 
