@@ -17,7 +17,7 @@ CYCLES_PER_READ = 2  # the code changes early in p1; the second hold after it is
 NOMINAL_SUPPLY = 1.80
 SUPPLY_ENDS = (1.71, 1.89)
 SUPPLY_SETTLE_CYCLES = 4  # after a supply step, before the first read at the new level
-STEP_SPAN = 8  # codes between the two reads that give the step at each supply end
+STEP_SPAN = 8  # codes between the two reads that give the step
 
 DECK = """tuba-hold trim at the tester
 .include {header}
@@ -124,9 +124,14 @@ class Tester:
         self.cycle += SUPPLY_SETTLE_CYCLES
 
 
+def far_code(code):
+    """A code STEP_SPAN away from code, toward the middle of the range."""
+    return code + STEP_SPAN if code < trim.MIDDLE else code - STEP_SPAN
+
+
 def supply_reads(tester, code):
     """Offsets and steps at each end of the supply range with the code found at the nominal supply."""
-    far = code + STEP_SPAN if code < trim.MIDDLE else code - STEP_SPAN
+    far = far_code(code)
     offsets, steps = [], []
     for supply in SUPPLY_ENDS:
         tester.step_supply(supply, code)
@@ -143,7 +148,7 @@ def main():
     root = Path.cwd()
 
     reads = 2 * trim.BITS + 2
-    supply_cycles = len(SUPPLY_ENDS) * (SUPPLY_SETTLE_CYCLES + 2 * CYCLES_PER_READ)  # also covers the three reads at another temperature
+    supply_cycles = len(SUPPLY_ENDS) * (SUPPLY_SETTLE_CYCLES + 2 * CYCLES_PER_READ)
     stop = FIRST_EDGE + (SETTLE_CYCLES + CYCLES_PER_READ * reads + supply_cycles + 1) * PERIOD
     deck = folder / "trim.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
@@ -160,7 +165,9 @@ def main():
     result = trim.search(tester.read)
     print(f"search: {result.note}")
 
-    step = trim.step_per_code(result.reads)
+    # STEP OVER EIGHT CODES
+    far = far_code(result.code)
+    step = trim.step_per_code([(result.code, result.offset_after), (far, tester.read(far))])
     vcm_current = tester.vcm_current()
 
     # SAME CODE AT BOTH ENDS OF THE SUPPLY RANGE
@@ -177,8 +184,7 @@ def main():
         warm = Tester(spice, vdd)
         after = warm.read(result.code)
         before = warm.read(trim.MIDDLE)
-        far = result.code + STEP_SPAN if result.code < trim.MIDDLE else result.code - STEP_SPAN
-        step = trim.step_per_code([(result.code, after), (trim.MIDDLE, before), (far, warm.read(far))])
+        step = trim.step_per_code([(result.code, after), (far, warm.read(far))])
         vcm_current = warm.vcm_current()
 
     print(f"code = {result.code}")
