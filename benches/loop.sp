@@ -37,19 +37,18 @@ xloadap outa 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xloadan outb 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * The top plates and the control node only see capacitors in hold. These
-* paths and the refresh battery give them the operating point that the
-* switched capacitors would leave. The top plates take 100 Mohm because the
-* top-plate switches leak about 50 pA at 85 C.
+* paths give them the operating point that the switched capacitors would leave.
+* 100 Mohm beats the leakage of the switches on these nodes at 85 C, about 50 pA.
 rtopap topa vcmia 100meg
 rtopan topb vcmia 100meg
 * 20 Gohm from each output to its top plate closes the hold loop at DC, so the
 * OTA's own offset times its open-loop gain does not pull the outputs apart.
 rfbap outa topa 20g
 rfban outb topb 20g
-rrefap outa refap 1g
-rrefan outb refan 1g
-erefap refap xcore.cmc vcm xcore.vbref 1
-erefan refan xcore.cmc vcm xcore.vbref 1
+* The refresh holds vcm - vbref on the sense capacitors, so at DC cmc sits as
+* far above vbref as the outputs sit above vcm.
+bcmca cmca 0 v = v(xcore.vbref) + (v(outa) + v(outb)) / 2 - v(vcm)
+rcmca cmca xcore.cmc 100meg
 
 * CMFB LOOP, PROBE AT THE CONTROL NODE
 xota topd topc outc outd cmcy foldc foldd ibiasb vbrefb vdd 0 ota
@@ -64,10 +63,8 @@ rtopbp topc vcmib 100meg
 rtopbn topd vcmib 100meg
 rfbbp outc topc 20g
 rfbbn outd topd 20g
-rrefbp outc refbp 1g
-rrefbn outd refbn 1g
-erefbp refbp cmcx vcm vbrefb 1
-erefbn refbn cmcx vcm vbrefb 1
+bcmcb cmcb 0 v = v(vbrefb) + (v(outc) + v(outd)) / 2 - v(vcm)
+rcmcb cmcb cmcx 100meg
 
 * ESTIMATED WIRE LOADS
 * The top level's estimates on the nets of each loop.

@@ -73,11 +73,11 @@ rtopp topp sweepp 100meg
 rtopn topn sweepn 100meg
 rfbp botp topp 20g
 rfbn botn topn 20g
-* Each sense capacitor's refresh, as a battery of vcm - vbref in 1 Gohm
-rrefp outp refp 1g
-rrefn outn refn 1g
-erefp refp xcore.cmc vcm xcore.vbref 1
-erefn refn xcore.cmc vcm xcore.vbref 1
+* The refresh holds vcm - vbref on the sense capacitors, so at DC cmc sits as
+* far above vbref as the outputs sit above vcm. 100 Mohm beats the leakage of
+* the CMFB switches at 85 C.
+bcmc cmcdc 0 v = v(xcore.vbref) + (v(outp) + v(outn)) / 2 - v(vcm)
+rcmc cmcdc xcore.cmc 100meg
 
 .control
 save all

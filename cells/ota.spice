@@ -50,18 +50,18 @@ xmsp1 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.
 xmsp2 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
 xmsp3 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
 xmsp4 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
-xmsp5 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28 ; cmc half
-xmsp6 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28
-xmsp7 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28
-xmsp8 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28
+xmsp5 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38 ; cmc half
+xmsp6 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38
+xmsp7 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38
+xmsp8 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38
 xmsn1 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
 xmsn2 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
 xmsn3 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
 xmsn4 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
-xmsn5 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28
-xmsn6 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28
-xmsn7 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28
-xmsn8 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=28.35 l=1.5 ad=8.2215 as=8.2215 pd=57.28 ps=57.28
+xmsn5 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38
+xmsn6 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38
+xmsn7 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38
+xmsn8 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38
 
 * NMOS CASCODES
 xmcp1 outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=165.65 l=1 ad=48.0385 as=48.0385 pd=331.88 ps=331.88 ; 180 uA at tt in two, gm/ID 16 at ss_hot_rlow holds gm/gds near 40 at 0.45 V out

@@ -175,3 +175,117 @@ the signal envelope, 1.3 mV peak to peak at ss_cold, so a circuit that had settl
 samples later, and the fft bench runs 8 us, which resolves settling up to 1.5 us. The
 same records then read 0.6 to 1.0 us at the four corners. ss_hot takes the longest,
 0.9998 us, because the outputs stay railed for the first two cycles there.
+
+Noise bench shared one bias cell between two OTAs
+-------------------------------------------------
+
+The noise bench hung the hold and the sampling configurations on one bias cell's
+``ibias``, so each OTA ran at half its current. Each configuration now has a bias
+cell of its own, as the macro has, and carries the top level's wire-load estimates.
+With its own bias the operating-point guard then refused the figure at tt and 85 C
+(outputs 11.7 mV above vcm), for two reasons. The 1 Gohm DC path that stands for the
+CMFB refresh lost against the leakage of the off CMFB switches at 85 C, so it is
+now 100 Mohm like the top-plate paths. The rest was cmc sitting above vbref, which
+the trim DAC's new reference and the resized sinks removed (see the notes below).
+The bench's own DC paths are noiseless resistors, because they stand for charge
+held on a capacitor, not for a device.
+
+The sampled term was read as the voltage across Cs. It is now the charge that
+passes each top-plate switch before p1a opens, integrated on a copy of the sampling
+capacitors, so it is the charge frozen on the top plate referred through Cs. The
+bench prints 2kT/(beta Cs) beside it, with beta and Cs measured by an AC run in the
+same deck. At tt and 85 C the frozen charge read 63.5 uV against 68.5 uV for
+2kT/(beta Cs) with beta 0.844 and Cs 2.50 pF (``signoff sim`` of the noise bench,
+first cut OTA).
+
+CMFB slow to leave a railed control node
+----------------------------------------
+
+With both outputs at 1.65 V and cmc at 0 V at the start, the fft bench at ss_hot
+brought the common mode within 1 mV only after 0.95 us (295 fF sense, 659 fF
+refresh, one refresh a cycle). The error fell by only 0.4 a cycle, not the 0.31 of
+the capacitor ratio, because cmc balances at a different level in p1, with the
+top plates at vcmi, than in hold, and the 1.9 pF of sink gates on cmc trades charge
+with the sense capacitors at every phase change. A smaller sense and a larger
+refresh capacitor (150 fF and 0.9 pF) improved it to 0.75 us, and a still larger
+refresh capacitor made it slower again, since the first cycles are then spent
+moving charge at the rails. The fix is a second refresh pair that is charged in
+hold and placed across the sense capacitors in p1, so the sense charge is refreshed
+twice a cycle and cmc sees the same capacitors in both phases. With 200 fF sense
+and two 659 fF refresh pairs, ss_hot reads 0.60 us on the schematic core.
+
+Numerical floor in the fft bench
+--------------------------------
+
+After the second refresh pair went in, the fft bench at tt read SNDR 75.7 dB against
+SFDR 83.4 dB, with spurs near -84 dBc on odd bins that are no harmonic of bin 31.
+The same netlist at ``reltol=1e-4`` read SNDR 87.9 dB and SFDR 89.8 dB, so the floor
+was ngspice's, not the circuit's. The fft bench now runs at that tolerance, which
+costs about 25 % more CPU. The first cut had the same floor, which is why its SNDR
+sat 10 dB under its SFDR.
+
+Output stack out of saturation at ss_hot_rlow
+---------------------------------------------
+
+The first cut read SFDR 62.1 dB at ss, 85 C, 1.71 V with R low, HD3 from output
+headroom. Its cascode bias diodes (0.5/0.7 um and 0.6/0.5 um) ran deep in strong
+inversion, and at that crossing they put the folding nodes at 0.373 V and the load
+nodes 0.347 V below vdd, which left the cascodes 0.107 and 0.129 V at 0.4 V from
+vcm, with gm/gds near 1.5 (OTA bench operating point). The sizer now places both
+nodes from gm/gds targets at that crossing (40 for the cascodes at the end of the
+swing, 30 for sinks and loads) and sizes the diodes to track. The folding node sits
+at 0.28 V there, and the fft bench reads 83.5 dB SFDR on the schematic.
+
+Slow cascode bias nodes
+-----------------------
+
+The wider cascodes put about 3.3 pF on vbnc and on vbpc, which were driven by
+diodes at half of ibias. The step bench at ss_cold read 0.329 mV and the fft bench
+80.7 dB SFDR there. With two ibias in each diode they read 0.0098 mV and 98.8 dB.
+
+Narrow bias devices against the tables
+--------------------------------------
+
+The gm/ID tables are swept at 10 um width, and a 0.65 um wide diode carries 25 %
+less current than they predict at ss and 85 C, so the folding node came out about
+60 mV above the sizer's figure. Bias diodes are now 2 um wide or more.
+
+Output common mode offset from the sink split
+---------------------------------------------
+
+With the real bias at ff_hot, cmc sat 10 mV or more above vbref, and the outputs as
+far above vcm. The cmc half of the folding sinks is now 0.95 times the vbref half,
+which keeps cmc within 5 mV of vbref from ss_cold to ff_hot on the OTA bench.
+
+Extracted core off its common mode by a model bin
+-------------------------------------------------
+
+The first extraction of the resized core put cmc 23 mV below vbref on the OTA bench
+at tt, against 2 mV on the schematic. The layout script split every device into an
+even number of fingers, so the 7 um sink reference xmrefd was drawn as two 3.5 um
+fingers, which fall in another width bin of the kit's model than the 14 um fingers of
+the sinks that it mirrors. A device that fits one 20 um finger is now drawn as one,
+and the extracted core reads 1.8 mV.
+
+Extracted core five times slower to simulate
+--------------------------------------------
+
+The first drawn core had 532 devices in its extraction against about 100 in the
+schematic, and the clocks bench took 4 minutes against 49 s. Fingers up to 20 um
+wide (above that, LU.3 needs taps inside the rows) and single-finger CMFB switches
+bring it to 364 devices, and the clocks bench to about 2.3 times the schematic's
+time.
+
+Layout traps
+------------
+
+Cut arrays centred with Python's round-half-to-even left mcon and licon cuts 5 nm
+outside their local interconnect (530 KLayout ct.4 and 1066 Magic licon.1 errors);
+they are now centred by floor division on the 5 nm grid. One implant per finger
+group broke nsdm.1, so each row has one implant. Port labels placed beside their
+trunk left fold_p and fold_n unlabelled (33 layout nets against 31), so labels sit
+at the middle of each trunk. With nothing between the differential tracks the
+extraction read fold_p 165.5 fF against fold_n 155.6 fF; shield tracks give each
+pair the same neighbours (172.1 and 170.3 fF). The top-plate straps coupled 19 fF
+between topp and topn, now 11.2 fF with 0.8 um straps and a shield between the input
+pair's gate tracks.

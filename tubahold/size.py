@@ -45,7 +45,7 @@ BIAS_WIDTH = 2.0  # narrower devices read 10 to 25 % below the tables, which are
 CASCODE_BIAS = 2.0  # current of each cascode bias diode, in units of ibias
 TAIL_LEAST = 15.0  # in units of ibias
 TAIL_MOST = 25.0
-CMC_SHARE = 0.95  # cmc half against the vbref half, so cmc stays within 10 mV of vbref with the trim DAC at code 16
+CMC_SHARE = 0.985  # cmc half against the vbref half; centres cmc - vbref, -5 to +5 mV from ss_cold to ff_hot on the extracted core
 
 
 @dataclass(frozen=True)
