@@ -49,9 +49,10 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * the two railed starts. The run holds 79 hold phases, so the common mode of the
 * first 15 can be compared with the same input phase 64 samples later.
 .ic v(outp)=1.65 v(outn)=1.65 v(xdut.xcore.cmc)=0
-* The default reltol leaves a numerical floor near -84 dBc at odd bins.
+* The default reltol leaves a numerical floor near -84 dBc at odd bins. The
+* tighter tolerance sets the step, so the step limit can be 1 ns.
 .options reltol=1e-4
-.tran 100p 8.02u 0 100p
+.tran 100p 8.02u 0 1n
 
 .control
 save v(outp) v(outn) v(clk)
