@@ -11,11 +11,13 @@ xmdp vbpx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25.95 l=1 ad=7.5255 as=7.5255 pd
 
 * SINK REFERENCE
 * Both halves of this branch are cascoded like the signal path, so a balanced
-* CMFB puts cmc within 5 mV of vbref from ss_cold to ff_hot.
-xmrefp refx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.95 l=1 ad=3.7555 as=3.7555 pd=26.48 ps=26.48
-xmrefpc vbref vbpc refx vdd sky130_fd_pr__pfet_01v8 w=42.35 l=0.5 ad=12.2815 as=12.2815 pd=85.28 ps=85.28
-xmrefnc vbref vbnc refy vss sky130_fd_pr__nfet_01v8 w=18.4 l=1 ad=5.336 as=5.336 pd=37.38 ps=37.38
-xmrefd refy vbref vss vss sky130_fd_pr__nfet_01v8 w=7 l=1.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; half an ibias at the sinks' density
+* CMFB puts cmc within 6 mV of vbref from ss_cold to ff_hot. The branch carries
+* four ibias, so vbref recovers within a phase from the charge that the CMFB's
+* refresh capacitors bring while cmc comes off a rail.
+xmrefp refx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=103.8 l=1 ad=30.102 as=30.102 pd=208.18 ps=208.18
+xmrefpc vbref vbpc refx vdd sky130_fd_pr__pfet_01v8 w=338.85 l=0.5 ad=98.2665 as=98.2665 pd=678.28 ps=678.28
+xmrefnc vbref vbnc refy vss sky130_fd_pr__nfet_01v8 w=147.25 l=1 ad=42.7025 as=42.7025 pd=295.08 ps=295.08
+xmrefd refy vbref vss vss sky130_fd_pr__nfet_01v8 w=56.15 l=1.5 ad=16.2835 as=16.2835 pd=112.88 ps=112.88 ; four ibias at the sinks' density
 
 * CASCODE BIAS
 * Each diode carries two ibias, because the cascode gates put about 3.3 pF on
@@ -44,24 +46,24 @@ xmin4 fold_p inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=73.05 l=0.5 ad=21.1845 a
 
 * FOLDING SINKS
 * Half of each sink is steered by the CMFB on cmc, half sits on vbref. The cmc
-* half is 0.95 times as wide, which leaves room for the trim DAC's mid-code
+* half is 1.025 times as wide, which leaves room for the trim DAC's mid-code
 * current, so the output common mode lands on vcm.
 xmsp1 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28 ; 1.5 um for flicker noise, gm/gds near 35 at tt and at ss_hot_rlow
 xmsp2 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
 xmsp3 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
 xmsp4 fold_p vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
-xmsp5 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38 ; cmc half
-xmsp6 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38
-xmsp7 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38
-xmsp8 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38
+xmsp5 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=30.55 l=1.5 ad=8.8595 as=8.8595 pd=61.68 ps=61.68 ; cmc half
+xmsp6 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=30.55 l=1.5 ad=8.8595 as=8.8595 pd=61.68 ps=61.68
+xmsp7 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=30.55 l=1.5 ad=8.8595 as=8.8595 pd=61.68 ps=61.68
+xmsp8 fold_p cmc vss vss sky130_fd_pr__nfet_01v8 w=30.55 l=1.5 ad=8.8595 as=8.8595 pd=61.68 ps=61.68
 xmsn1 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
 xmsn2 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
 xmsn3 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
 xmsn4 fold_n vbref vss vss sky130_fd_pr__nfet_01v8 w=29.85 l=1.5 ad=8.6565 as=8.6565 pd=60.28 ps=60.28
-xmsn5 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38
-xmsn6 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38
-xmsn7 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38
-xmsn8 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=29.4 l=1.5 ad=8.526 as=8.526 pd=59.38 ps=59.38
+xmsn5 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=30.55 l=1.5 ad=8.8595 as=8.8595 pd=61.68 ps=61.68
+xmsn6 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=30.55 l=1.5 ad=8.8595 as=8.8595 pd=61.68 ps=61.68
+xmsn7 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=30.55 l=1.5 ad=8.8595 as=8.8595 pd=61.68 ps=61.68
+xmsn8 fold_n cmc vss vss sky130_fd_pr__nfet_01v8 w=30.55 l=1.5 ad=8.8595 as=8.8595 pd=61.68 ps=61.68
 
 * NMOS CASCODES
 xmcp1 outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=165.65 l=1 ad=48.0385 as=48.0385 pd=331.88 ps=331.88 ; 180 uA at tt in two, gm/ID 16 at ss_hot_rlow holds gm/gds near 40 at 0.45 V out

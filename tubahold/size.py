@@ -45,7 +45,8 @@ BIAS_WIDTH = 2.0  # narrower devices read 10 to 25 % below the tables, which are
 CASCODE_BIAS = 2.0  # current of each cascode bias diode, in units of ibias
 TAIL_LEAST = 15.0  # in units of ibias
 TAIL_MOST = 25.0
-CMC_SHARE = 0.985  # cmc half against the vbref half; centres cmc - vbref, -5 to +5 mV from ss_cold to ff_hot on the extracted core
+SINK_REFERENCE = 4.0  # current of the vbref branch, in units of ibias; it restores vbref after each CMFB refresh
+CMC_SHARE = 1.025  # cmc half against the vbref half; centres cmc - vbref over the corners on the extracted core
 
 
 @dataclass(frozen=True)
@@ -74,12 +75,12 @@ def instances(tail, load):
         "xmbp": ("reference", 1.0),
         "xmpcn": ("reference", CASCODE_BIAS),
         "xmdp": ("load", 1.0),
-        "xmrefp": ("load", 0.5),
+        "xmrefp": ("load", SINK_REFERENCE),
         "xmncp": ("load", CASCODE_BIAS),
         "xmdpc": ("pmos_cascode", 1.0),
-        "xmrefpc": ("pmos_cascode", 0.5),
-        "xmrefnc": ("nmos_cascode", 0.5),
-        "xmrefd": ("sink", 0.5),
+        "xmrefpc": ("pmos_cascode", SINK_REFERENCE),
+        "xmrefnc": ("nmos_cascode", SINK_REFERENCE),
+        "xmrefd": ("sink", SINK_REFERENCE),
         "xmncd": ("nmos_cascode_bias", CASCODE_BIAS),
         "xmpcd": ("pmos_cascode_bias", CASCODE_BIAS),
     }
