@@ -67,11 +67,12 @@ bcmcb cmcb 0 v = v(vbrefb) + (v(outc) + v(outd)) / 2 - v(vcm)
 rcmcb cmcb cmcx 100meg
 
 * ESTIMATED WIRE LOADS
-* The top level's estimates on the nets of each loop.
-cwyp yp 0 90f
-cwyn yn 0 90f
-cwtopa topa 0 15f
-cwtopb topb 0 15f
+* The top level's estimates on the nets of each loop. The hold loop's core is
+* extracted, so it takes only the routes between cells; the CMFB loop places the
+* core's cells from the schematic and takes the first cut's estimates of the core's
+* own wiring too.
+cwyp yp 0 50f
+cwyn yn 0 50f
 cwouta outa 0 50f
 cwoutb outb 0 50f
 cwfolda folda 0 20f

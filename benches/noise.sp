@@ -109,7 +109,9 @@ rcsidle csidle 0 1g noisy=0
 btemp celsius 0 v = temper
 
 * ESTIMATED WIRE LOADS
-* The top level's estimates on the nets of each configuration.
+* These configurations place the core's cells from the schematic, so they take the
+* first cut's estimates, which stand for the core's own wiring and its MIM plates'
+* capacitance to substrate as well as the routes between cells.
 cwbotp botp vss 90f
 cwbotn botn vss 90f
 cwtopp topp vss 15f

@@ -51,10 +51,9 @@ choldp holdp vss 1e-18
 choldn holdn vss 1e-18
 
 * ESTIMATED WIRE LOADS
-cw_botp botp vss 90f
-cw_botn botn vss 90f
-cw_topp topp vss 15f
-cw_topn topn vss 15f
+* The routes between cells, as at the top level.
+cw_botp botp vss 50f
+cw_botn botn vss 50f
 cw_outp outp vss 50f
 cw_outn outn vss 50f
 cw_foldp fold_p vss 20f

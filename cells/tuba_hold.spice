@@ -17,21 +17,19 @@ xcore topp topn botp botn outp outn vcm ibias fold_p fold_n p1 p1b p2 p2b vdd vs
 xtrim vcm trim4 trim3 trim2 trim1 trim0 fold_p fold_n vdd vss trim_dac
 
 * ESTIMATED WIRE LOADS
-* Until the core is drawn and extracted, these stand for routing and for the
-* MIM bottom plates' capacitance to substrate, which the kit model leaves out.
-cw_inp inp vss 30f
+* The core's own wiring, its top plates and the MIM plates' capacitance to
+* substrate come from its extraction. These stand for the routes between the cells.
+cw_inp inp vss 30f ; pin to the input switch
 cw_inn inn vss 30f
-cw_botp botp vss 90f ; 40 fF of met3 plate to substrate plus switch routing
-cw_botn botn vss 90f
-cw_topp topp vss 15f ; short met4 run to the OTA gate, sets beta
-cw_topn topn vss 15f
-cw_outp outp vss 50f
+cw_botp botp vss 50f ; input and flip switches to the core's bottom-plate pin
+cw_botn botn vss 50f
+cw_outp outp vss 50f ; core to the flip switch, the output short and the pin
 cw_outn outn vss 50f
-cw_foldp fold_p vss 20f
+cw_foldp fold_p vss 20f ; trim DAC to the core
 cw_foldn fold_n vss 20f
-cw_vcmi vcmi vss 20f
-cw_ibias ibias vss 20f
-cw_p1 p1 vss 40f
+cw_vcmi vcmi vss 20f ; bias to the top-plate switches
+cw_ibias ibias vss 20f ; bias to the core
+cw_p1 p1 vss 40f ; clock generator to the switches and the CMFB
 cw_p1b p1b vss 40f
 cw_p1a p1a vss 30f
 cw_p1ab p1ab vss 30f

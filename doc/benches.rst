@@ -21,58 +21,80 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
      - figures
      - CPU at tt
    * - fft
-     - whole macro from railed outputs (both at 1.65 V), 8 us with the bin-31 input
-       at 1.6 Vppd; ``benches/fft.py`` takes the 64 held samples at the ends of the
-       hold phases from 1 us after the first clock edge on, compares the common mode
-       of each hold with the hold 64 samples later, and times how long the held
-       output stays put after clk rises
-     - sndr_db, sfdr_db, cm_settle_us, hold_valid_ns, spur table
-     - 161 s
+     - whole macro from railed outputs (both at 1.65 V) with the CMFB control node
+       at 0 V, 8 us with the bin-31 input at 1.6 Vppd, at ``reltol=1e-4``;
+       ``benches/fft.py`` takes the 64 held samples of the hold phases from 1 us
+       after the first clock edge on, once 0.2 ns before clk rises (where the next
+       stage's window opens) and once 1 ns after (where it closes), and reports the
+       worse SNDR and SFDR of the two records; it also compares the common mode of
+       each hold with the hold 64 samples later, and times how long the held output
+       stays within 0.1 mV of its value after clk rises
+     - sndr_db, sfdr_db, both records' figures, cm_settle_us, hold_valid_ns,
+       both spur tables
+     - CPU_FFT
    * - step
      - whole macro, input toggling between plus and minus full scale in mid-hold,
        thirteen clock cycles, then a 400 ns last hold
      - error_mv (45 ns into the last hold against its value at 390 ns)
-     - 32 s
+     - CPU_STEP
    * - power
      - whole macro with the bin-31 input, average over 1.02 to 2.02 us
-     - power_mw (supply plus the vcm pin)
-     - 44 s
+     - power_mw (supply plus the vcm pin, charged by magnitude), vcm_pin_ua
+     - CPU_POWER
    * - noise
      - ``.noise`` of the hold configuration (flip switches closed) and of the
-       sampling configuration (input and top-plate switches closed), with static
-       phase levels and the DC paths of the design review's R2; an estimate
-     - input_uv, hold_uv, sampled_uv
-     - 6 s
+       sampling configuration (input and top-plate switches closed), each with a
+       bias cell of its own and the top level's wire-load estimates, static phase
+       levels and the DC paths of the design review's R2 as noiseless resistors;
+       the sampled term is the charge that passes each top-plate switch, integrated
+       on a copy of the sampling capacitors; a third copy just after p1a gives beta
+       from an AC run; an estimate
+     - input_uv, hold_uv, sampled_uv, sampled_ktc_uv (2kT/(beta Cs)), beta, cs_pf
+     - CPU_NOISE
    * - loop
-     - Tian probe in the hold loop and in the CMFB loop of the hold configuration
+     - Tian probe in the hold loop (through the core, so on its extraction) and in
+       the CMFB loop of the hold configuration, each OTA on a bias cell of its own
+       with the top level's wire-load estimates
      - hold_pm_deg, cmfb_pm_deg, hold_dc_phase_deg
-     - 2 s
+     - CPU_LOOP
+   * - ota
+     - the core's OTA in its hold loop on its own bias cell; AC with both outputs
+       held at AC ground gives the unity-gain frequency of its output current into
+       2 pF per side, the sizer's load; a secant search of the hold loop to 0 and
+       0.4 V from vcm gives the DC gain there; a full-scale step gives the slew
+     - gbw_mhz, ugf_mhz (into the real hold load), gain_mid_db, gain_swing_db,
+       slew_vus
+     - CPU_OTA
    * - startup
      - bias alone, 1 us supply ramp from 0 V with every node at 0 V
      - bias_ua, vcmi_v
-     - 2 s
+     - CPU_STARTUP
    * - startup_slow
      - bias alone, 10 ms supply ramp, and a second copy held at zero current by
        bench clamps until 20 us
      - bias_slow_ua, bias_release_ua
-     - 2 s
+     - CPU_SLOW
    * - clocks
-     - whole macro, 215 ns, phases measured at the switch gates with their real loads
-     - gap_ps, advance_ps, each gap and skew
-     - 49 s
+     - whole macro, 230 ns, phases measured at the switch gates with their real
+       loads
+     - gap_ps, advance_ps, p2_delay_ns (clk rising at the pin to p2 falling), each
+       gap and skew
+     - CPU_CLOCKS
    * - switch
      - bootstrapped switch with its sampling capacitor and a full-scale input; flip
        switch and output short at vcm
      - stress_ratio, ron_ohm, ron_vcm_ohm, hd3_dbc
-     - 20 s
+     - CPU_SWITCH
    * - trim
      - ``python3 -m tubahold.trim_bench``: whole macro with shorted inputs in one
        ngspice process through libngspice; the binary search of ``tubahold.trim``
        changes the trim sources inside one transient (stop, alter, resume), two
-       clock cycles a read; away from 27 C it reads the 27 C code in a second
-       transient at the run's temperature
-     - offset_before_mv, offset_after_mv, code, trim_in_range
-     - 50 s
+       clock cycles a read; at tt and 1.80 V it then steps the supply to 1.71 and
+       1.89 V and reads the same code; away from 27 C it reads the 27 C code in a
+       second transient at the run's temperature
+     - offset_before_mv, offset_after_mv, offset_supply_mv, code, step_mv,
+       vcm_pin_ua, trim_in_range
+     - CPU_TRIM
 
 CPU times are user seconds of one ``signoff sim`` at tt on this machine, one ngspice
 thread each. A whole ``.ci/run`` took 13 minutes on 8 cores (65 CPU minutes), the

@@ -11,9 +11,15 @@ bootstrapped switch. The capacitor's top plate is opened first by the advanced p
 p1a, so the sampling instant does not depend on the input (bottom-plate sampling).
 In hold the same capacitor is flipped across a folded-cascode OTA as its feedback
 capacitor, so the held output equals the sampled input with no capacitor ratio in the
-gain. A switched-capacitor CMFB sets the output common mode to vcm, a constant-gm bias
-feeds every block, and a 5-bit current DAC in the OTA's folding branch trims the
-offset at the tester.
+gain. A switched-capacitor CMFB with two refresh pairs, one for each phase, sets the
+output common mode to vcm. A constant-gm bias feeds every block, and a 5-bit current
+DAC in the OTA's folding branch trims the offset at the tester. Its unit current is
+vcm across a poly resistor matched to the bias resistor, so one step follows 1/gm1
+of the OTA and not the supply.
+
+The core (OTA, CMFB and the common-centroid sampling-capacitor pair) is drawn, and
+every whole-macro figure below comes from its extracted netlist. The OTA widths are
+written by a sizer from gm/ID tables of the kit's devices.
 
 ```
             clk ──► clockgen ──► p1, p1a (falls early), p2 and their complements
@@ -29,6 +35,8 @@ offset at the tester.
 
 The negative side mirrors the positive one, with csn's top plate on the OTA's inp.
 
+![drawn core](doc/core_layout.png)
+
 ## Ports
 
 | port | direction | description |
@@ -36,14 +44,17 @@ The negative side mirrors the positive one, with csn's top plate on the OTA's in
 | vdd, vss | supply | 1.71 to 1.89 V |
 | inp, inn | input | differential input, 1.6 Vppd full scale, common mode vcm within 100 mV |
 | outp, outn | output | held output, common mode vcm, 1 pF next-stage load per side |
-| vcm | input | common-mode reference, 0.85 V, 10 pF decoupling on the host side |
+| vcm | input | common-mode reference, 0.85 V, 10 pF decoupling on the host side; it drives gates only and draws no DC current (0.04 to 0.07 uA mean of switching charge on the trim bench) |
 | clk | input | 10 MHz CMOS clock; high samples, low holds |
-| trim4 to trim0 | input | static offset trim code, offset binary (16 is the middle); a higher code raises outp - outn |
+| trim4 to trim0 | input | static offset trim code, offset binary (16 is the middle); a higher code raises outp - outn by about 0.8 mV a code, for a range near -12 to +12 mV |
 
-The held output is valid while clk is low and for a short time after clk rises. The
-next stage must open its sampling switch within 0.5 ns of clk rising at the pins,
-because the output short closes soon after (row hold_valid, figure
-``fft.hold_valid_ns``).
+The next stage samples the held output on clk rising. The held output stays within
+0.1 mV of its value from 0.2 ns before clk rises at the pins until at least 1 ns
+after, at every corner and crossing (row hold_valid, figure ``fft.hold_valid_ns``),
+because the clock generator delays every phase against clk and p2 keeps the hold
+loop closed until at least 1.5 ns after the edge. The output short then closes. The
+fft bench judges SFDR and SNDR on samples taken where this window opens and where it
+closes, and reports the worse.
 
 ## Results
 
