@@ -46,10 +46,20 @@ crossings: gds
 signoff: gds
 	signoff run $(CONFIG) -j $(JOBS)
 
+# The small configurations run beside the main one on a share of the cores, and
+# each run's output is printed whole once all have ended.
 check: test size-check gds
-	status=0; \
+	mkdir -p build/check
+	status=0; pids=""; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
-		signoff run $$config -j $(JOBS) || status=1; \
+		name=$$(basename $$config .toml); \
+		case $$config in $(CONFIG)) jobs=$(JOBS);; *) jobs=2;; esac; \
+		signoff run $$config -j $$jobs > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		cat build/check/$$(basename $$config .toml).log; \
 	done; \
 	exit $$status

@@ -19,7 +19,7 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
    * - bench
      - what it runs
      - figures
-     - CPU at tt
+     - time at tt
    * - fft
      - whole macro from railed outputs (both at 1.65 V) with the CMFB control node
        at 0 V, 8 us with the bin-31 input at 1.6 Vppd, at ``reltol=1e-4``;
@@ -31,16 +31,16 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        stays within 0.1 mV of its value after clk rises
      - sndr_db, sfdr_db, both records' figures, cm_settle_us, hold_valid_ns,
        both spur tables
-     - CPU_FFT
+     - 428 s
    * - step
      - whole macro, input toggling between plus and minus full scale in mid-hold,
        thirteen clock cycles, then a 400 ns last hold
      - error_mv (45 ns into the last hold against its value at 390 ns)
-     - CPU_STEP
+     - 100 s
    * - power
      - whole macro with the bin-31 input, average over 1.02 to 2.02 us
      - power_mw (supply plus the vcm pin, charged by magnitude), vcm_pin_ua
-     - CPU_POWER
+     - 136 s
    * - noise
      - ``.noise`` of the hold configuration (flip switches closed) and of the
        sampling configuration (input and top-plate switches closed), each with a
@@ -50,13 +50,13 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        on a copy of the sampling capacitors; a third copy just after p1a gives beta
        from an AC run; an estimate
      - input_uv, hold_uv, sampled_uv, sampled_ktc_uv (2kT/(beta Cs)), beta, cs_pf
-     - CPU_NOISE
+     - 21 s
    * - loop
      - Tian probe in the hold loop (through the core, so on its extraction) and in
        the CMFB loop of the hold configuration, each OTA on a bias cell of its own
        with the top level's wire-load estimates
      - hold_pm_deg, cmfb_pm_deg, hold_dc_phase_deg
-     - CPU_LOOP
+     - 5 s
    * - ota
      - the core's OTA in its hold loop on its own bias cell; AC with both outputs
        held at AC ground gives the unity-gain frequency of its output current into
@@ -64,27 +64,27 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        0.4 V from vcm gives the DC gain there; a full-scale step gives the slew
      - gbw_mhz, ugf_mhz (into the real hold load), gain_mid_db, gain_swing_db,
        slew_vus
-     - CPU_OTA
+     - 69 s
    * - startup
      - bias alone, 1 us supply ramp from 0 V with every node at 0 V
      - bias_ua, vcmi_v
-     - CPU_STARTUP
+     - 2 s
    * - startup_slow
      - bias alone, 10 ms supply ramp, and a second copy held at zero current by
        bench clamps until 20 us
      - bias_slow_ua, bias_release_ua
-     - CPU_SLOW
+     - 2 s
    * - clocks
      - whole macro, 230 ns, phases measured at the switch gates with their real
        loads
      - gap_ps, advance_ps, p2_delay_ns (clk rising at the pin to p2 falling), each
        gap and skew
-     - CPU_CLOCKS
+     - 205 s
    * - switch
      - bootstrapped switch with its sampling capacitor and a full-scale input; flip
        switch and output short at vcm
      - stress_ratio, ron_ohm, ron_vcm_ohm, hd3_dbc
-     - CPU_SWITCH
+     - 26 s
    * - trim
      - ``python3 -m tubahold.trim_bench``: whole macro with shorted inputs in one
        ngspice process through libngspice; the binary search of ``tubahold.trim``
@@ -94,11 +94,22 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        second transient at the run's temperature
      - offset_before_mv, offset_after_mv, offset_supply_mv, code, step_mv,
        vcm_pin_ua, trim_in_range
-     - CPU_TRIM
+     - 145 s
 
-CPU times are user seconds of one ``signoff sim`` at tt on this machine, one ngspice
-thread each. A whole ``.ci/run`` took 13 minutes on 8 cores (65 CPU minutes), the
-planted fault included.
+Times are wall seconds of each run at tt inside the ``.ci/run`` of commit d233ee8,
+with eight runs sharing eight cores and one ngspice thread each; startup and
+startup_slow are from single ``signoff sim`` runs. That ``.ci/run`` took 42 minutes
+(229 CPU minutes), of which the three configurations ran one after the other:
+core 1.5 minutes, crossings 8 and tubahold 32, the planted fault's run 6 of them.
+``make check`` now runs the two small configurations beside the main one.
+
+The fft, step, power, clocks and ota benches and the loop bench's hold loop place
+``core``, which signoff/tubahold.toml takes from the extraction of the drawn core.
+The noise bench, the loop bench's CMFB loop and the trim bench place the core's
+cells from the schematic, with the first cut's wire-load estimates for the core's
+own wiring. The extraction has 393 devices against 124 in the schematic, because
+each wide device is drawn as fingers of up to 20 um, and a whole-macro run takes
+about three times as long as on the schematic.
 
 The loop and noise benches print no figure unless both outputs sit within 10 mV of
 vcm and both top plates within 10 mV of vcmi at the operating point, and the loop

@@ -80,8 +80,8 @@ stages were resized so that the advance spans 157 to 285 ps over tt, ss_cold,
 ss_hot, ff_hot and ff at -40 C. With the real switch gates as loads, the clocks bench
 on the whole macro then read an advance of 143 ps at ff_hot, so the third delay
 stage of p1 went from L = 0.45 to 0.5 um, which gives 166 ps at ff_hot and 259 ps at
-ss_hot. ff at -40 C reads 144.5 ps, below the 150 ps floor. It is not a locked
-corner, so it stays on the pending list as a crossing row.
+ss_hot. ff at -40 C read 144.5 ps, below the 150 ps floor, which the resistor
+difference below fixed.
 
 Whole macro at tt: input switch still on in hold
 ------------------------------------------------
@@ -214,6 +214,16 @@ hold and placed across the sense capacitors in p1, so the sense charge is refres
 twice a cycle and cmc sees the same capacitors in both phases. With 200 fF sense
 and two 659 fF refresh pairs, ss_hot reads 0.60 us on the schematic core.
 
+On the extracted core ss_cold still read 0.90 us, and the common mode fell by a
+steady 100 to 120 mV a cycle instead of by a ratio. Each refresh capacitor leaves
+cmc at a rail and is then connected to vbref, which dragged vbref from 0.7 V down to
+0.15 V. vbref was a diode node carrying half an ibias with the gates of half the
+sinks on it, so it took about a microsecond to come back, and the refresh charged
+the sense capacitors towards the wrong level until it did. A 5 pF MIM on vbref made
+it worse (1.0 us), because the same small current then had more charge to restore.
+The vbref branch now carries four ibias, and every corner and crossing reads 0.40 us
+on the extracted core (fft bench, commit 9a47ffc).
+
 Numerical floor in the fft bench
 --------------------------------
 
@@ -273,8 +283,9 @@ Extracted core five times slower to simulate
 The first drawn core had 532 devices in its extraction against about 100 in the
 schematic, and the clocks bench took 4 minutes against 49 s. Fingers up to 20 um
 wide (above that, LU.3 needs taps inside the rows) and single-finger CMFB switches
-bring it to 364 devices, and the clocks bench to about 2.3 times the schematic's
-time.
+brought it to 364 devices and the clocks bench to 2.3 times the schematic's time.
+After the OTA was resized and its vbref branch grew, the extraction holds 393
+devices and a whole-macro run takes about three times as long as on the schematic.
 
 Layout traps
 ------------
@@ -289,3 +300,63 @@ extraction read fold_p 165.5 fF against fold_n 155.6 fF; shield tracks give each
 pair the same neighbours (172.1 and 170.3 fF). The top-plate straps coupled 19 fF
 between topp and topn, now 11.2 fF with 0.8 um straps and a shield between the input
 pair's gate tracks.
+
+Trim DAC reference followed the supply
+--------------------------------------
+
+The first DAC took its unit current from a diode on vcm into a follower, but the
+PMOS diode of its mirror needed about 1.4 V, which left the follower 7.5 to 12 mV in
+triode, so the unit current was about (vdd - Vsg)/Rset. One step read 0.653, 0.745
+and 0.837 mV at 1.71, 1.80 and 1.89 V, and the lift string pushed 4.1 to 7.6 uA into
+the vcm pin. A five-transistor amplifier with a low-threshold NMOS pair now forces vcm
+across 13 res_high_po segments matched to the bias resistor, and vcm drives only its
+gate. On the trim bench at tt over eight samples the step reads 0.664 to 0.733,
+0.646 to 0.712 and 0.629 to 0.694 mV at 1.71, 1.80 and 1.89 V, and the vcm pin
+carries -0.007 to +0.002 uA (``.ci/run`` of d233ee8, with the resized OTA). What is
+left of the supply dependence, about 2.7 % each way, follows gm1 of the OTA, whose
+hold-loop unity-gain frequency moved -1.6 and +1.7 % on the loop bench before the OTA
+was resized.
+
+Its compensation was first a MOS capacitor, whose channel was barely on at ss and
+-40 C (Vsg 1.26 V against a 1.17 V threshold), and the reference overshot 11.6 % at
+ss, -40 C, 1.89 V. It is now a 1.2 pF MIM, and the overshoot stays under 3.1 %.
+
+The first vcm pin reading on the trim bench was 13 uA. The bench's vcm source also
+fed the tester's 50 ohm input shorts, through which the bootstrapped switches draw
+their boost charge. A 0 V ammeter now sits in series with the pin alone.
+
+Advance of p1a from a resistor difference
+-----------------------------------------
+
+After the inverter stages were resized (see above), the advance still spread 1.85 to
+1 over the corners and crossings, from 144.5 ps at ff, -40 C, 1.89 V to 266.8 ps at
+ss, 85 C, 1.71 V with R low, against a window of 2 to 1. p1 and p1a now leave one
+node through equal RC stages and equal gates, the late one with twice the
+resistance, so the advance is one RC delay: 172 to 263 ps on the clocks bench over
+the four corners and five crossings. The capacitors are PMOS gates, because
+res_high_po and the MIM move together in the kit's corners and a resistor into a MIM
+would spread about 1.8 to 1. A single RC into the NAND first read 169 to 321 ps,
+since at ss, -40 C, 1.71 V the gate's weak drive on a slow edge cost about 150 ps,
+so the early path got an RC of its own with an identical receiver. The NAND's
+full-size late PMOS then helped pull p1a up at ss_cold (p1 took 400 ps to rise, p1a
+300 ps), which moved the advance by +44 ps there, so the late PMOS is now a 0.42 um
+holder.
+
+Hold window at the next stage's clock edge
+------------------------------------------
+
+p2 fell 0.84 ns after clk rose at ff, -40 C, 1.89 V, and the held output moved
+1.7 mV by clk + 1 ns at tt and 25 mV at ff_hot. A 26 kohm res_high_po into gate
+capacitance after the clock pad now delays every phase together, by about 1 ns at
+tt, so p2 falls 1.59 to 2.58 ns after clk over the corners and crossings (clocks
+bench). The hold phase starts as much later, and the step bench reads 0.185 mV at
+ss_cold against 0.108 mV before.
+
+libngspice traps in the trim bench
+----------------------------------
+
+Resuming a stopped transient to a time it had already reached ran it to its end and
+restarted it, so the bench now skips that case. ``reset`` drops every ``alter`` and
+``option temp`` and returns to the deck's ``.temp``, so the supply reads change the
+supply inside the running transient, and the reads settle within 0.5 uV four clock
+cycles after each step.

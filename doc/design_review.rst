@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements
-and the plan. The table keeps each finding, its severity, the fix, the test or run
-that covers it, and whether that test passes now. "Now" means the ``.ci/run`` of commit
-466c90d on the first transistor cut, unless the last column names another run.
+and the plan, and the first transistor cut was reviewed again once it had landed.
+The tables keep each finding, its severity, the fix, the test or run that covers it,
+and whether that test passes now. In the first table "now" means the ``.ci/run`` of
+commit 466c90d on the first transistor cut; in the last one it means the ``.ci/run``
+of commit d233ee8 on the drawn core, unless the last column names another run.
 
 Findings on the plan
 --------------------
@@ -110,22 +112,104 @@ Cases from the second review
    * - 1
      - Output headroom at ss, 85 C, 1.71 V with the resistor low is not budgeted; the
        constant-gm overdrive rises to about 1.75 times tt.
-     - still open, listed
-     - the fft bench at that crossing, a row of the crossings configuration:
-       62.1 dB SFDR against 64 (HD3 -62 dBc), so the case holds
+     - fixed (F5)
+     - the fft bench at that crossing on the extracted core, row sfdr_crossing:
+       84.0 dB (``.ci/run`` of d233ee8), against 62.1 dB on the first cut
    * - 2
      - SFDR and settling can pass on a schematic core while the layout stays outside CI.
-     - not built yet
-     - a configuration of kind analog for core, with fft and step on its extracted
-       netlist, comes with the layout; pending
+     - fixed
+     - signoff/core.toml, of kind analog, holds the core's DRC, LVS and extraction
+       with the row core_gbw; fft, step, power, clocks, ota and the hold loop in
+       signoff/tubahold.toml simulate the extracted core (``.ci/run`` of d233ee8)
    * - 3
      - The next stage must sample at the end of p2, but only clk reaches the pins.
-     - fixed
-     - the README gives the window (sample within 0.5 ns of clk rising), and the fft
-       bench measures how long the held output stays within 0.8 mV after clk rises
-       (row hold_valid, 0.8 ns at ff_hot)
+     - fixed (F4)
+     - the README gives the window (within 0.1 mV from 0.2 ns before to 1 ns after
+       clk rises), and row hold_valid holds it at every corner and crossing, lowest
+       1.48 ns (``.ci/run`` of d233ee8)
    * - 4
      - A start-up that only works from a fast supply ramp passes a 1 us ramp bench.
      - fixed
      - start-up works at DC; startup_slow bench (10 ms ramp, and release from a held
        zero-current state) with row startup_slow_ramp
+
+Findings on the first transistor cut
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and state now
+   * - F1
+     - The noise bench hung both OTAs on one bias cell, so each ran at half its
+       current, and read the sampled term as the voltage across Cs.
+     - misses a row
+     - a bias cell per configuration with the top level's wire loads; the CMFB's DC
+       equivalent at 100 Mohm, which beats the switches' leakage at 85 C; the
+       sampled term as the charge through each top-plate switch, integrated on a
+       copy of Cs, printed beside 2kT/(beta Cs) from the same deck's beta and Cs
+     - noise bench, guard unchanged; row noise met at every corner, 140.2 to 160.3 uV at 85 C, ff_hot the highest, where the frozen charge reads 70.8 uV against 75.4 uV for 2kT/(beta Cs) with beta 0.791 and Cs 2.20 pF
+   * - F2
+     - The trim DAC's reference followed the supply: 0.653, 0.745 and 0.837 mV a
+       code at 1.71, 1.80 and 1.89 V.
+     - misses a row (in use)
+     - vcm forced across a res_high_po string matched to the bias resistor by a
+       transistor amplifier, every device saturated at ss, -40 C, 1.71 V
+     - row offset_supply (code set at 1.80 V, read at 1.71 and 1.89 V, eight
+       samples at tt), met at 0.02 to 0.32 mV
+   * - F3
+     - The loop bench biased each OTA from an ideal 20 uA source and vcmi from an
+       ideal source, without wire loads.
+     - misses a row
+     - a bias cell per OTA with the top level's wire loads; the hold loop runs
+       through the extracted core; the CMFB's DC equivalent pins cmc through
+       100 Mohm, guard unchanged
+     - rows phase_margin_hold and phase_margin_cmfb, met at 79.1 to 80.3 degrees (hold) and 73.4 to 78.0 degrees (CMFB), guards passing
+   * - F4
+     - SFDR was read 0.2 ns before clk rises, the README let the next stage sample
+       0.5 ns after it, and by clk + 1 ns the output had moved 1.7 mV at tt and
+       25 mV at ff_hot.
+     - degrades margin (interface)
+     - every phase delayed about 1 ns against clk, so p2 falls 1.59 ns or more after
+       clk; the fft bench reads a second record 1 ns after clk and reports the
+       worse; hold_valid judged in a 0.1 mV band
+     - row hold_valid (at least 1 ns) at every corner and both crossings,
+       met, lowest 1.48 ns at ff, -40 C, 1.89 V; the README states the window
+   * - F5
+     - SFDR 72.4 dB at ff_hot and 62.1 dB at ss, 85 C, 1.71 V with R low, HD3 from
+       output headroom.
+     - misses a row
+     - the sizer places the folding and load nodes for gm/gds targets at that
+       crossing and sizes the cascode bias diodes to track
+     - rows sfdr and sfdr_crossing on the extracted core, met, lowest 84.0 dB at ss, 85 C, 1.71 V with R low and 85.4 dB at ff_hot; sfdr_mismatch 94.0 dB over eight samples at tt
+   * - F6
+     - CMFB settling read 0.9998 us against 1 us at ss_hot, with only the outputs
+       given a railed start.
+     - degrades margin
+     - the fft bench starts with cmc at 0 V as well; a second refresh pair for the
+       other phase; the vbref branch at four ibias, so the refresh from a railed cmc
+       no longer starves the sinks
+     - rows cmfb_settling and cmfb_settling_margin (0.7 us) at every corner and
+       crossing, met at 0.40 us everywhere
+   * - F7
+     - The DAC's lift string pushed 4.4 to 7.6 uA into the vcm pin and the power
+       bench booked it as negative power.
+     - degrades margin
+     - vcm drives one amplifier gate and nothing else; the power bench prints the
+       pin current and charges the pin's power by magnitude
+     - power bench vcm_pin_ua -0.03 uA at tt; trim bench vcm_pin_ua -0.007 to
+       +0.002 uA over eight samples at tt; the ports table states it
+   * - F8
+     - Size notes that did not hold, and an OTA bench in no configuration.
+     - misleads
+     - the OTA's notes rewritten at the corners they name (sizer output and OTA
+       bench); the DAC's notes rewritten; the OTA bench in both configurations
+     - the OTA's notes were read against the OTA bench's operating points on the
+       extracted core (tt, ss_cold, ss_hot, ff_hot, commit 9a47ffc); the trim DAC's,
+       clock generator's and CMFB's notes state their benches' runs and were not
+       read again; rows gbw and core_gbw, lowest 129.4 MHz at ss_cold

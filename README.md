@@ -44,9 +44,9 @@ The negative side mirrors the positive one, with csn's top plate on the OTA's in
 | vdd, vss | supply | 1.71 to 1.89 V |
 | inp, inn | input | differential input, 1.6 Vppd full scale, common mode vcm within 100 mV |
 | outp, outn | output | held output, common mode vcm, 1 pF next-stage load per side |
-| vcm | input | common-mode reference, 0.85 V, 10 pF decoupling on the host side; it drives gates only and draws no DC current (0.04 to 0.07 uA mean of switching charge on the trim bench) |
+| vcm | input | common-mode reference, 0.85 V, 10 pF decoupling on the host side; it drives one gate and draws no DC current (0.03 uA mean of switching charge on the power bench at tt) |
 | clk | input | 10 MHz CMOS clock; high samples, low holds |
-| trim4 to trim0 | input | static offset trim code, offset binary (16 is the middle); a higher code raises outp - outn by about 0.8 mV a code, for a range near -12 to +12 mV |
+| trim4 to trim0 | input | static offset trim code, offset binary (16 is the middle); a higher code raises outp - outn by 0.65 to 0.71 mV a code at tt and 1.80 V, for a range near -10 to +10 mV |
 
 The next stage samples the held output on clk rising. The held output stays within
 0.1 mV of its value from 0.2 ns before clk rises at the pins until at least 1 ns
@@ -58,50 +58,70 @@ closes, and reports the worse.
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit 466c90d, which ran
-`signoff run` on both configurations; `python -m tubahold.datasheet` wrote them from
-each run's `spec/values.csv`. Each cell is the worst value at that corner, with the
-mismatch samples and temperatures of the row folded in. Corners: tt (1.80 V, 27 C),
-ss_cold (1.71 V, -40 C, R and C high), ss_hot (1.71 V, 85 C, R and C high), ff_hot
-(1.89 V, 85 C, R and C low). Noise runs at 85 C at every corner and the trim rows at
-27 C over eight mismatch samples. Every figure is from the schematic netlists with
-estimated wire loads; none comes from an extracted layout or from the model, and the
-model rows have no bench yet. An empty cell was not measured there.
+The tables come from `.ci/run` on a clean clone of commit d233ee8, which ran
+`signoff run` on the three configurations; `python -m tubahold.datasheet` wrote them
+from each run's `spec/values.csv`. Each cell is the worst value at that corner, with
+the mismatch samples and temperatures of the row folded in. Corners: tt (1.80 V,
+27 C), ss_cold (1.71 V, -40 C, R and C high), ss_hot (1.71 V, 85 C, R and C high),
+ff_hot (1.89 V, 85 C, R and C low). Noise runs at 85 C at every corner, and the trim
+rows at 27 C over eight mismatch samples.
+
+The fft, step, power, clocks and ota rows and phase_margin_hold come from the
+extracted core with the other blocks as schematics and estimated wire loads between
+the cells. The noise row, phase_margin_cmfb and the trim rows place the core's cells
+from the schematic, and startup, switch_stress and flip_switch_ron do not include
+the core. No figure comes from the model, and the model rows have no bench yet. An
+empty cell was not measured there.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| function_typical | >= 50 | dB | 81.8 |  |  |  |
-| function | >= 50 | dB | 81.8 | 90.35 | 80.12 | 71.79 |
-| sfdr | >= 64 | dB | 92.31 | 90.89 | 80.65 | 72.4 |
-| cmfb_settling | <= 1 | us | 0.5998 | 0.6998 | 0.9998 | 0.7998 |
-| settling | <= 0.8 | mV | 0.01 | 0.1084 | 0.0762 | 0.0147 |
-| noise | <= 170 | uV | 142.6 | 133.8 | 133.8 | 153.4 |
-| offset_trimmed | <= 1 | mV | 0.3599 | 0.3446 |  | 0.3916 |
-| offset_untrimmed (stretch) | reported | mV | 2.483 | 2.486 |  | 2.49 |
-| phase_margin_hold | >= 55 | deg | 83.81 | 85.12 | 84.92 | 82.88 |
-| phase_margin_cmfb | >= 55 | deg | 78.27 | 75.15 | 77.45 | 78.63 |
-| power | <= 4.5 | mW | 1.533 |  |  |  |
+| function_typical | >= 50 | dB | 93.64 |  |  |  |
+| function | >= 50 | dB | 93.64 | 92.08 | 89.95 | 85.14 |
+| sfdr | >= 64 | dB | 95.17 | 96.61 | 91.04 | 85.39 |
+| cmfb_settling | <= 1 | us | 0.3998 | 0.3998 | 0.3998 | 0.3998 |
+| settling | <= 0.8 | mV | 0.0001 | 0.0588 | 0.0206 | 0.0001 |
+| noise | <= 170 | uV | 148.9 | 140.2 | 140.2 | 160.3 |
+| offset_trimmed | <= 1 | mV | 0.2816 | 0.3418 |  | 0.2655 |
+| offset_untrimmed (stretch) | reported | mV | 1.419 | 1.425 |  | 1.425 |
+| phase_margin_hold | >= 55 | deg | 79.36 | 79.85 | 80.27 | 79.07 |
+| phase_margin_cmfb | >= 55 | deg | 76.61 | 73.44 | 75.09 | 78.04 |
+| power | <= 4.5 | mW | 1.936 |  |  |  |
 | sndr_model | >= 60 | dB |  |  |  |  |
 | model_agreement | <= 3 | dB |  |  |  |  |
 | startup | >= 10 | uA | 20.05 | 12.28 | 18.84 | 32.86 |
 | switch_stress | <= 1 |  | 0.979 | 0.9778 | 0.9845 | 0.9656 |
-| clock_gap | >= 500 | ps | 843.6 | 1055 | 1106 | 710.4 |
-| sfdr_typical_stretch (stretch) | >= 70 | dB | 92.31 |  |  |  |
-| offset_over_temperature_stretch (stretch) | <= 2 | mV | 0.3741 |  |  |  |
+| clock_gap | >= 500 | ps | 848.4 | 1063 | 1116 | 717.4 |
+| sfdr_typical_stretch (stretch) | >= 70 | dB | 95.17 |  |  |  |
+| offset_over_temperature_stretch (stretch) | <= 2 | mV | 0.3389 |  |  |  |
 | flip_switch_ron | <= 300 | ohm | 66.55 | 155.9 | 135.1 | 50.64 |
-| hold_valid | >= 0.5 | ns | 0.9627 | 1.26 | 1.267 | 0.8052 |
-| p1a_advance | >= 150 and <= 300 | ps | 212.8 | 249.7 | 258.6 | 166.1 |
+| hold_valid | >= 1 | ns | 1.894 | 2.24 | 2.465 | 1.677 |
+| cmfb_settling_margin | <= 0.7 | us | 0.3998 | 0.3998 | 0.3998 | 0.3998 |
+| sfdr_mismatch | >= 64 | dB | 93.99 |  |  |  |
+| p1a_advance | >= 150 and <= 300 | ps | 220.8 | 226.9 | 253.9 | 204.6 |
+| gbw | >= 120 | MHz | 169 | 129.4 | 145.5 | 225.1 |
+| offset_supply | <= 1 | mV | 0.3185 |  |  |  |
 | startup_slow_ramp | >= 10 | uA | 20.05 | 12.45 | 18.84 | 32.86 |
 
-The crossings of the specification's ranges that are kept as rows (ss_hot_rlow is ss,
-1.71 V, 85 C with R and C low; ff_cold is ff, 1.89 V, -40 C with R and C low):
+The crossings of the specification's ranges that are kept as rows, also on the
+extracted core (ss_hot_rlow is ss, 1.71 V, 85 C with R and C low; ff_cold is ff,
+1.89 V, -40 C with R and C low):
 
 | row | limit | unit | ss_hot_rlow | ff_cold |
 |---|---|---|---|---|
-| function_crossing | >= 50 | dB | 61.45 |  |
-| sfdr_crossing | >= 64 | dB | 62.11 |  |
-| clock_gap_cold | >= 500 | ps |  | 643.7 |
-| p1a_advance_cold | >= 150 and <= 300 | ps |  | 144.5 |
+| function_crossing | >= 50 | dB | 82.75 | 98.59 |
+| sfdr_crossing | >= 64 | dB | 84.05 | 99.62 |
+| cmfb_settling_crossing | <= 1 | us | 0.3998 | 0.3998 |
+| cmfb_settling_margin_crossing | <= 0.7 | us | 0.3998 | 0.3998 |
+| hold_valid_crossing | >= 1 | ns | 2.142 | 1.476 |
+| clock_gap_crossing | >= 500 | ps | 1116 | 647.1 |
+| p1a_advance_crossing | >= 150 and <= 300 | ps | 192.7 | 181.7 |
+
+The drawn core alone (signoff/core.toml: DRC, LVS, extraction, and the OTA bench on
+the extracted core; 52,756 um2):
+
+| row | limit | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| core_gbw | >= 120 | MHz | 169 | 129.4 | 225.1 |
 
 The held outputs and the 64-point spectrum of the fft bench at tt from the same run
 (`python -m tubahold.plots`):
@@ -112,13 +132,14 @@ The held outputs and the 64-point spectrum of the fft bench at tt from the same 
 
 | view | state |
 |---|---|
-| schematic, every block | first cut, transistors and kit passives only |
-| schematic simulation, whole macro | fft, step, power, clocks and trim benches at four corners, fft and clocks at two crossings |
-| layout of the core | not drawn |
-| extraction, extracted simulation | none |
-| DRC, LVS | none |
+| schematic, every block | transistors and kit passives only; OTA widths from the sizer |
+| schematic simulation | noise bench and the CMFB half of the loop bench, which place the core's cells from the schematic; trim bench |
+| layout of the core | drawn by `layout/core.py` (OTA, CMFB, sampling capacitors), 52,756 um2 |
+| DRC, LVS of the core | clean in KLayout and Magic, netgen match |
+| extraction, extracted simulation | capacitance extraction of the core; fft, step, power, clocks, ota and the hold loop run on it at every corner, fft and clocks at two crossings |
+| layout of the other blocks | not drawn (switches, bootstrapped switches, clock generator, bias, trim DAC) |
+| gm/ID tables and sizer | `make tables`, `python -m tubahold.size`, checked in CI |
 | error-and-noise model | not written |
-| gm/ID tables and sizer | not written |
 
 Rows and parts that are not met or not built are listed in `signoff/pending`, each
 with its reason. CI prints that list.
@@ -128,24 +149,38 @@ with its reason. CI prints that list.
 ```
 make setup        # Python environment in .venv (numpy, scipy, gdstk, matplotlib, pytest)
 make fft          # whole macro at tt; CORNER=ss TEMP=-40 for another corner and temperature
-make check        # unit tests, then signoff run on every configuration in signoff/
+make check        # unit tests, tables and sizer check, core GDS, then signoff run on every configuration in signoff/
 ```
+
+`make tables` sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt 27 C, ss 85 C and
+ss -40 C into gm/ID, ID/W, gm/gds, fT and intrinsic-delay tables in build/tables,
+with the bias current at each corner. `python -m tubahold.size --gbw 120e6 --cl 2e-12`
+then writes the OTA widths into `cells/ota.spice`, and `make size-check` fails when
+the committed widths differ from what it would write.
+
+`make gds` draws the core into build/gds/core.gds, `make layout` then runs
+`signoff run signoff/core.toml` (DRC, LVS, extraction and the OTA bench on the
+extracted core at three corners), and `make picture` redraws doc/core_layout.png.
 
 `make trim SEED=3` runs the tester procedure at tt and 27 C on the mismatch draws of
 seed 3 (signoff draws at least two samples, numbered 30001 and 30002 for seed 3) and
-prints the code with the offset before and after trim for each. `make step`, `make loop`, `make noise`,
-`make clocks`, `make switch` and `make startup` run the other benches at tt.
+prints the code with the offset before and after trim for each. `make step`,
+`make loop`, `make noise`, `make ota`, `make clocks`, `make switch` and
+`make startup` run the other benches at tt. `make crossings` runs each block's bench
+at the two crossings that no CI configuration holds (signoff/outside/crossings.toml).
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines.
 Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice with
 its shared library (libngspice, which the trim bench drives), the SKY130 kit under
-`$PDK_ROOT`, Magic and netgen. The Python packages come from PyPI: numpy, scipy,
-gdstk and matplotlib, all served under those names.
+`$PDK_ROOT`, Magic, netgen and KLayout, which signoff runs for DRC, LVS and
+extraction. The Python packages come from PyPI: numpy, scipy, gdstk and matplotlib,
+all served under those names.
 
 ## Documents
 
-- `doc/benches.rst`: what each bench runs and prints, and its CPU time
+- `doc/benches.rst`: what each bench runs and prints, its CPU time, and the runs at
+  the crossings outside CI
 - `doc/design_review.rst`: the review's findings and the run that covers each
 - `doc/design_notes.rst`: design failures met, with cause and fix
