@@ -115,3 +115,71 @@ The loop and noise benches print no figure unless both outputs sit within 10 mV 
 vcm and both top plates within 10 mV of vcmi at the operating point, and the loop
 bench prints no hold margin unless the hold loop's phase, read where the loop gain
 peaks, is within 10 degrees of 180.
+
+Runs at the crossings outside CI
+--------------------------------
+
+``make crossings`` runs signoff/outside/crossings.toml: each block's bench once at
+two crossings of the specification's ranges that no CI configuration holds,
+ss_cold_hv (ss, -40 C, 1.89 V) and ff_hot_lv (ff, 85 C, 1.71 V), both with R and C
+high, with no mismatch. The fft and step benches place the extracted core, as in
+signoff/tubahold.toml. The figures below are from the run of 2026-12-25 on commit
+9d961e3 with the trim bench's ``as_printed`` line added (the commit that adds this
+section); it ended SIGNOFF PASS, 16 of 16 rows, in 692 s of wall time on eight
+cores. The run before it, on 9d961e3 itself, read the same figures but left
+offset_trimmed_outside unjudged: signoff took the trimmed offset of 3 uV, printed
+as 0.0031 mV, for a figure in the wrong unit, and the bench now says that it is
+printed in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 20 20
+
+   * - bench
+     - figure
+     - ss_cold_hv
+     - ff_hot_lv
+   * - fft
+     - SNDR and SFDR, worse of the two records (dB)
+     - 89.5, 90.7
+     - 89.9, 90.6
+   * - fft
+     - common mode within 1 mV (us); hold window (ns)
+     - 0.40; 1.93
+     - 0.40; 2.11
+   * - step
+     - error 45 ns into the hold after a full-scale step (mV)
+     - 0.028
+     - 0.027
+   * - trim
+     - code; offset after trim (mV); step per code (mV)
+     - 16; 0.0031; 0.704
+     - 16; 0.0027; 0.691
+   * - loop
+     - hold and CMFB phase margin (deg)
+     - 79.1, 76.0
+     - 80.3, 76.6
+   * - noise
+     - input-referred (uV rms); sampled term against 2kT/(beta Cs) (uV rms)
+     - 106.3; 44.1 against 51.3
+     - 139.4; 58.8 against 64.5
+   * - startup, startup_slow
+     - reference current (uA)
+     - 12.8, 12.8
+     - 17.7, 17.7
+   * - switch
+     - stress ratio; flip switch Ron at vcm (ohm)
+     - 0.972; 55.1
+     - 0.982; 77.6
+   * - clocks
+     - non-overlap gap; p1a advance (ps)
+     - 846; 232
+     - 832; 273
+   * - ota
+     - GBW (MHz); DC gain at vcm and at 0.4 V from vcm (dB)
+     - 137.3; 65.3, 61.6
+     - 136.5; 63.4, 60.1
+
+Every figure is inside its limit at both crossings, so no new row came of this
+run. The trim figures without mismatch show only that the search settles on the
+middle code; trim with mismatch is judged by signoff/tubahold.toml.
