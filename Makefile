@@ -46,20 +46,11 @@ crossings: gds
 signoff: gds
 	signoff run $(CONFIG) -j $(JOBS)
 
-# The small configurations run beside the main one on a share of the cores, and
-# each run's output is printed whole once all have ended.
+# The configurations run one after the other on every core. Run side by side,
+# they put twelve simulations on eight cores and took longer in all.
 check: test size-check gds
-	mkdir -p build/check
-	status=0; pids=""; \
-	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue;; esac; \
-		name=$$(basename $$config .toml); \
-		case $$config in $(CONFIG)) jobs=$(JOBS);; *) jobs=2;; esac; \
-		signoff run $$config -j $$jobs > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue;; esac; \
-		cat build/check/$$(basename $$config .toml).log; \
+	status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config -j $(JOBS) || status=1; \
 	done; \
 	exit $$status

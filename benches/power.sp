@@ -45,7 +45,7 @@ xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ANALYSIS
-.tran 100p 2.02u 0 100p
+.tran 100p 2.02u 0 1n
 
 .control
 save i(vsupply) i(vref) v(vdd)
