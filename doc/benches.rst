@@ -31,16 +31,16 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        stays within 0.1 mV of its value after clk rises
      - sndr_db, sfdr_db, both records' figures, cm_settle_us, hold_valid_ns,
        both spur tables
-     - 428 s
+     - 452 s
    * - step
      - whole macro, input toggling between plus and minus full scale in mid-hold,
        thirteen clock cycles, then a 400 ns last hold
      - error_mv (45 ns into the last hold against its value at 390 ns)
-     - 100 s
+     - 38 s
    * - power
      - whole macro with the bin-31 input, average over 1.02 to 2.02 us
      - power_mw (supply plus the vcm pin, charged by magnitude), vcm_pin_ua
-     - 136 s
+     - 38 s
    * - noise
      - ``.noise`` of the hold configuration (flip switches closed) and of the
        sampling configuration (input and top-plate switches closed), each with a
@@ -50,13 +50,13 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        on a copy of the sampling capacitors; a third copy just after p1a gives beta
        from an AC run; an estimate
      - input_uv, hold_uv, sampled_uv, sampled_ktc_uv (2kT/(beta Cs)), beta, cs_pf
-     - 21 s
+     - 28 s
    * - loop
      - Tian probe in the hold loop (through the core, so on its extraction) and in
        the CMFB loop of the hold configuration, each OTA on a bias cell of its own
        with the top level's wire-load estimates
      - hold_pm_deg, cmfb_pm_deg, hold_dc_phase_deg
-     - 5 s
+     - 6 s
    * - ota
      - the core's OTA in its hold loop on its own bias cell; AC with both outputs
        held at AC ground gives the unity-gain frequency of its output current into
@@ -64,27 +64,27 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        0.4 V from vcm gives the DC gain there; a full-scale step gives the slew
      - gbw_mhz, ugf_mhz (into the real hold load), gain_mid_db, gain_swing_db,
        slew_vus
-     - 69 s
+     - 71 s
    * - startup
      - bias alone, 1 us supply ramp from 0 V with every node at 0 V
      - bias_ua, vcmi_v
-     - 2 s
+     - 1 s
    * - startup_slow
      - bias alone, 10 ms supply ramp, and a second copy held at zero current by
        bench clamps until 20 us
      - bias_slow_ua, bias_release_ua
-     - 2 s
+     - 1 s
    * - clocks
      - whole macro, 230 ns, phases measured at the switch gates with their real
        loads
      - gap_ps, advance_ps, p2_delay_ns (clk rising at the pin to p2 falling), each
        gap and skew
-     - 205 s
+     - 105 s
    * - switch
      - bootstrapped switch with its sampling capacitor and a full-scale input; flip
        switch and output short at vcm
      - stress_ratio, ron_ohm, ron_vcm_ohm, hd3_dbc
-     - 26 s
+     - 27 s
    * - trim
      - ``python3 -m tubahold.trim_bench``: whole macro with shorted inputs in one
        ngspice process through libngspice; the binary search of ``tubahold.trim``
@@ -94,14 +94,22 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        second transient at the run's temperature
      - offset_before_mv, offset_after_mv, offset_supply_mv, code, step_mv,
        vcm_pin_ua, trim_in_range
-     - 145 s
+     - 41 s
 
-Times are wall seconds of each run at tt inside the ``.ci/run`` of commit d233ee8,
-with eight runs sharing eight cores and one ngspice thread each; startup and
-startup_slow are from single ``signoff sim`` runs. That ``.ci/run`` took 42 minutes
-(229 CPU minutes), of which the three configurations ran one after the other:
-core 1.5 minutes, crossings 8 and tubahold 32, the planted fault's run 6 of them.
-``make check`` now runs the two small configurations beside the main one.
+Times are wall seconds of each run at tt inside the ``.ci/run`` of commit 12d9332,
+with eight runs sharing eight cores and one ngspice thread each (noise at 85 C, trim
+on its first mismatch sample at 27 C). That ``.ci/run`` took 34 minutes (166 CPU
+minutes), with the three configurations one after the other on every core: setup
+and tests 1.3 minutes, core 1.2, crossings 7.8 and tubahold 24, of which the planted
+fault's run took 6.
+
+Until then the trim, step and power benches ran with steps of at most 0.1 ns and
+the clocks bench with steps of at most 5 ps. The ``.ci/run`` of 25a087c, the last
+with those limits and with the configurations side by side, took 50 minutes (323
+CPU minutes). Each bench was run once at one corner with both limits before the
+change. The trim reads moved by at most 0.016 mV (tt, two mismatch samples), every
+clock edge by at most 1 ps with 10 ps steps (tt), the step error from 0.059 to
+0.090 mV (ss_cold, where it is largest) and the power by 0.02 % (tt).
 
 The fft, step, power, clocks and ota benches and the loop bench's hold loop place
 ``core``, which signoff/tubahold.toml takes from the extraction of the drawn core.

@@ -25,7 +25,7 @@ def plot_fft_run(folder, vdd, out, label):
     upper.plot(chosen[:1] * 1e6, np.interp(chosen[:1], time, wave["outp"]), "ko", ms=5, label="first read")
     upper.set_xlabel("time (us)")
     upper.set_ylabel("V")
-    upper.legend(loc="upper right", fontsize=8)
+    upper.legend(loc="center left", fontsize=8)
 
     # SPECTRUM OF THE HELD SAMPLES
     dbc = np.full(result.n // 2 + 1, np.nan)

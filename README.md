@@ -58,7 +58,7 @@ closes, and reports the worse.
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit d233ee8, which ran
+The tables come from `.ci/run` on a clean clone of commit 12d9332, which ran
 `signoff run` on the three configurations; `python -m tubahold.datasheet` wrote them
 from each run's `spec/values.csv`. Each cell is the worst value at that corner, with
 the mismatch samples and temperatures of the row folded in. Corners: tt (1.80 V,
@@ -71,7 +71,8 @@ extracted core with the other blocks as schematics and estimated wire loads betw
 the cells. The noise row, phase_margin_cmfb and the trim rows place the core's cells
 from the schematic, and startup, switch_stress and flip_switch_ron do not include
 the core. No figure comes from the model, and the model rows have no bench yet. An
-empty cell was not measured there.
+empty cell was not measured there. The settling error of 0 at tt and ff_hot means
+that the held output read exactly the same 45 ns into the hold and at 390 ns.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -79,27 +80,27 @@ empty cell was not measured there.
 | function | >= 50 | dB | 93.64 | 92.08 | 89.95 | 85.14 |
 | sfdr | >= 64 | dB | 95.17 | 96.61 | 91.04 | 85.39 |
 | cmfb_settling | <= 1 | us | 0.3998 | 0.3998 | 0.3998 | 0.3998 |
-| settling | <= 0.8 | mV | 0.0001 | 0.0588 | 0.0206 | 0.0001 |
+| settling | <= 0.8 | mV | 0 | 0.0898 | 0.0202 | 0 |
 | noise | <= 170 | uV | 148.9 | 140.2 | 140.2 | 160.3 |
-| offset_trimmed | <= 1 | mV | 0.2816 | 0.3418 |  | 0.2655 |
-| offset_untrimmed (stretch) | reported | mV | 1.419 | 1.425 |  | 1.425 |
+| offset_trimmed | <= 1 | mV | 0.2805 | 0.3442 |  | 0.2659 |
+| offset_untrimmed (stretch) | reported | mV | 1.421 | 1.425 |  | 1.429 |
 | phase_margin_hold | >= 55 | deg | 79.36 | 79.85 | 80.27 | 79.07 |
 | phase_margin_cmfb | >= 55 | deg | 76.61 | 73.44 | 75.09 | 78.04 |
-| power | <= 4.5 | mW | 1.936 |  |  |  |
+| power | <= 4.5 | mW | 1.937 |  |  |  |
 | sndr_model | >= 60 | dB |  |  |  |  |
 | model_agreement | <= 3 | dB |  |  |  |  |
 | startup | >= 10 | uA | 20.05 | 12.28 | 18.84 | 32.86 |
 | switch_stress | <= 1 |  | 0.979 | 0.9778 | 0.9845 | 0.9656 |
-| clock_gap | >= 500 | ps | 848.4 | 1063 | 1116 | 717.4 |
+| clock_gap | >= 500 | ps | 848.7 | 1063 | 1117 | 717.9 |
 | sfdr_typical_stretch (stretch) | >= 70 | dB | 95.17 |  |  |  |
-| offset_over_temperature_stretch (stretch) | <= 2 | mV | 0.3389 |  |  |  |
+| offset_over_temperature_stretch (stretch) | <= 2 | mV | 0.3398 |  |  |  |
 | flip_switch_ron | <= 300 | ohm | 66.55 | 155.9 | 135.1 | 50.64 |
 | hold_valid | >= 1 | ns | 1.894 | 2.24 | 2.465 | 1.677 |
 | cmfb_settling_margin | <= 0.7 | us | 0.3998 | 0.3998 | 0.3998 | 0.3998 |
 | sfdr_mismatch | >= 64 | dB | 93.99 |  |  |  |
-| p1a_advance | >= 150 and <= 300 | ps | 220.8 | 226.9 | 253.9 | 204.6 |
+| p1a_advance | >= 150 and <= 300 | ps | 220.7 | 226.9 | 254 | 204.4 |
 | gbw | >= 120 | MHz | 169 | 129.4 | 145.5 | 225.1 |
-| offset_supply | <= 1 | mV | 0.3185 |  |  |  |
+| offset_supply | <= 1 | mV | 0.3112 |  |  |  |
 | startup_slow_ramp | >= 10 | uA | 20.05 | 12.45 | 18.84 | 32.86 |
 
 The crossings of the specification's ranges that are kept as rows, also on the
@@ -113,8 +114,8 @@ extracted core (ss_hot_rlow is ss, 1.71 V, 85 C with R and C low; ff_cold is ff,
 | cmfb_settling_crossing | <= 1 | us | 0.3998 | 0.3998 |
 | cmfb_settling_margin_crossing | <= 0.7 | us | 0.3998 | 0.3998 |
 | hold_valid_crossing | >= 1 | ns | 2.142 | 1.476 |
-| clock_gap_crossing | >= 500 | ps | 1116 | 647.1 |
-| p1a_advance_crossing | >= 150 and <= 300 | ps | 192.7 | 181.7 |
+| clock_gap_crossing | >= 500 | ps | 1117 | 647.5 |
+| p1a_advance_crossing | >= 150 and <= 300 | ps | 192.8 | 181.8 |
 
 The drawn core alone (signoff/core.toml: DRC, LVS, extraction, and the OTA bench on
 the extracted core; 52,756 um2):
