@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tubahold import held, trim
+from tubahold import decks, held, trim
 from tubahold.ngspice import Ngspice
 
 TRIM_TEMP = 27
@@ -20,10 +20,8 @@ SUPPLY_SETTLE_CYCLES = 4  # after a supply step, before the first read at the ne
 STEP_SPAN = 8  # codes between the two reads that give the step
 
 DECK = """tuba-hold trim at the tester
-.include {header}
-.include {netlist}
-.include {root}/cells/core.spice
-.include {root}/cells/tuba_hold.spice
+.include cells/core.spice
+.include cells/tuba_hold.spice
 
 * SUPPLIES
 vsupply vdd 0 {{vdd}}
@@ -152,8 +150,8 @@ def main():
     supply_cycles = len(SUPPLY_ENDS) * (SUPPLY_SETTLE_CYCLES + 2 * CYCLES_PER_READ)
     stop = FIRST_EDGE + (SETTLE_CYCLES + CYCLES_PER_READ * reads + supply_cycles + 1) * PERIOD
     deck = folder / "trim.sp"
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
-                                first_edge=FIRST_EDGE, stop=stop, trim_sources=trim_sources(trim.MIDDLE)))
+    text = DECK.format(first_edge=FIRST_EDGE, stop=stop, trim_sources=trim_sources(trim.MIDDLE))
+    deck.write_text(decks.compose(text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root))
 
     spice = Ngspice(folder / "ngspice.log")
     for setting in ("num_threads=1", "ngbehavior=hsa", "ng_nomodcheck"):
