@@ -4,13 +4,15 @@ CORNER ?= tt
 TEMP ?=
 SEED ?= 1
 JOBS ?= $(shell nproc)
+RUNS ?= build/signoff
+RUN_COMMIT ?=
 
 corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
 at_temp := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: setup tables size-check fft trim step noise loop power startup clocks switch ota test gds layout picture crossings signoff check
+.PHONY: setup tables size-check fft trim step noise loop power startup clocks switch ota test gds layout picture crossings signoff check datasheet
 
 setup:
 	/usr/bin/python3 -m venv .venv
@@ -45,6 +47,11 @@ crossings: gds
 
 signoff: gds
 	signoff run $(CONFIG) -j $(JOBS)
+
+# The datasheet takes build/gds/core.gds as the runs left it and does not draw it
+# again, because a GDS drawn again carries a new write time and no longer matches.
+datasheet:
+	python3 -m tubahold.datasheet --runs $(RUNS) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT))
 
 # The configurations run one after the other on every core. Run side by side,
 # they put twelve simulations on eight cores and took longer in all.

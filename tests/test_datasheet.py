@@ -1,6 +1,10 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
-from tubahold.datasheet import corner_of, table, worst
+from tubahold.datasheet import (RunError, corner_of, load_run, pending_block, result_lines, results_block, table, worst,
+                                worst_where, write_document)
 
 
 @pytest.mark.parametrize("values", [[61.0, 58.0], [58.0, 61.0]])
@@ -41,3 +45,94 @@ def test_table_takes_the_worst_sample_of_each_corner():
               ("offset_trimmed", "ss_cold temp=27 sample 1", "0.4")]
     line = table(rows, values, CORNERS)[2]
     assert line == "| offset_trimmed | <= 1 | mV | 0.6 | 0.4 |  |  |"
+
+
+# RUN FOLDERS AND THE DOCUMENT
+
+CASE = Path(__file__).parent / "cases" / "datasheet"
+CONFIG = "signoff/demo.toml"
+NETLISTS = ["cells/amp.spice", "cells/top.spice"]
+
+
+@pytest.fixture
+def project(tmp_path):
+    root = tmp_path / "project"
+    shutil.copytree(CASE, root)
+    return root
+
+
+def demo(root, netlists=NETLISTS):
+    return load_run("demo", root / "runs" / "demo", root, netlists)
+
+
+def test_good_run_gives_each_row_its_spread_netlist_and_state(project):
+    lines = result_lines(demo(project), project / CONFIG)
+    assert lines == [
+        ["``gain``", ">= 60", "62.5", "66", "66", "dB", "extracted amp", "met"],
+        ["``noise``", "<= 170", "140", "155", "155", "uV", "schematic", "met"],
+        ["``drawn_gbw``", ">= 120", "129.4", "169", "169", "MHz", "extracted", "met"],
+        ["``sndr_model``", ">= 60", "", "", "", "dB", "model", "open"],
+    ]
+
+
+def test_good_run_writes_the_table_between_the_markers(project):
+    run = demo(project)
+    document = project / "doc" / "datasheet.rst"
+    write_document(document, {"results": results_block([(run, CONFIG)], project),
+                              "pending": pending_block(project / "signoff" / "pending")})
+    text = document.read_text()
+    assert text.startswith("Demo\n====\n")
+    assert "   * - ``drawn_gbw``\n     - >= 120\n     - 129.4\n" in text
+    assert "   * - ``demo:spec:sndr_model``\n     - the model is not written\n" in text
+    assert "- the demo run on a commit not known, report of " in text
+    for marker in ("results", "pending"):
+        assert text.count(f".. generated {marker} begin") == 1 and text.count(f".. generated {marker} end") == 1
+
+    # A second write replaces the first.
+    write_document(document, {"results": results_block([(run, CONFIG)], project)})
+    assert document.read_text() == text
+
+
+def test_missing_run_folder_is_refused(project):
+    shutil.rmtree(project / "runs" / "demo")
+    with pytest.raises(RunError, match="no sign-off run in .*demo"):
+        demo(project)
+
+
+def test_missing_report_is_refused(project):
+    (project / "runs" / "demo" / "report.json").unlink()
+    with pytest.raises(RunError, match="report.json is missing"):
+        demo(project)
+
+
+def test_changed_netlist_is_refused(project):
+    with open(project / "cells" / "amp.spice", "a") as handle:
+        handle.write("* a wider load\n")
+    with pytest.raises(RunError, match="cells/amp.spice has changed since the run"):
+        demo(project)
+
+
+def test_netlist_newer_than_the_run_is_refused(project):
+    (project / "cells" / "bias.spice").write_text(".subckt bias a\n.ends\n")
+    with pytest.raises(RunError, match="cells/bias.spice is not among the inputs"):
+        demo(project, NETLISTS + ["cells/bias.spice"])
+
+
+def test_garbled_values_are_refused(project):
+    (project / "runs" / "demo" / "spec" / "values.csv").write_text("row,value\ngain,66\n")
+    with pytest.raises(RunError, match="columns"):
+        demo(project)
+
+
+def test_document_without_markers_is_refused(project):
+    document = project / "doc" / "datasheet.rst"
+    document.write_text("Demo\n====\n")
+    with pytest.raises(RunError, match="generated results begin"):
+        write_document(document, {"results": ["text"]})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_corner_is_found_in_either_order(order):
+    records = [{"where": "tt", "value": 0.02}, {"where": "ss_cold", "value": 0.09}][::order]
+    assert worst_where(records, {"name": "settling", "max": 0.8}) == "ss_cold"
+    assert worst_where(records, {"name": "gain", "min": 0}) == "tt"

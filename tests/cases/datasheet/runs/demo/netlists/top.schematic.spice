@@ -1,0 +1,2 @@
+.subckt top in out vdd vss
+.ends

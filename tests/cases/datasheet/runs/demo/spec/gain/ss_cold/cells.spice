@@ -1,0 +1,4 @@
+.subckt top in out vdd vss
+.ends
+.subckt amp in out vdd vss
+.ends

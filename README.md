@@ -4,7 +4,7 @@ tuba-hold is a hard macro for SKY130: a 10 MS/s fully differential bootstrapped
 flip-around sample-and-hold with a 5-bit production offset trim. It is the front end
 of the monitor ADC in an optical-link transceiver, which digitises received power and
 laser bias beside a noisy SerDes. It runs from one supply of 1.71 to 1.89 V over
--40 to 85 C.
+-40 to 85 C. Users of the macro should start from the datasheet, `doc/datasheet.rst`.
 
 Each side samples the input onto one 2.5 pF MIM capacitor through a constant-Vgs
 bootstrapped switch. The capacitor's top plate is opened first by the advanced phase
@@ -59,12 +59,13 @@ closes, and reports the worse.
 ## Results
 
 The tables come from `.ci/run` on a clean clone of commit 12d9332, which ran
-`signoff run` on the three configurations; `python -m tubahold.datasheet` wrote them
-from each run's `spec/values.csv`. Each cell is the worst value at that corner, with
-the mismatch samples and temperatures of the row folded in. Corners: tt (1.80 V,
-27 C), ss_cold (1.71 V, -40 C, R and C high), ss_hot (1.71 V, 85 C, R and C high),
-ff_hot (1.89 V, 85 C, R and C low). Noise runs at 85 C at every corner, and the trim
-rows at 27 C over eight mismatch samples.
+`signoff run` on the three configurations; `python -m tubahold.datasheet --markdown`
+wrote them from each run's `spec/values.csv`. The datasheet gives the same runs as
+minimum, typical and maximum, written by `make datasheet`. Each cell is the worst
+value at that corner, with the mismatch samples and temperatures of the row folded
+in. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, R and C high), ss_hot
+(1.71 V, 85 C, R and C high), ff_hot (1.89 V, 85 C, R and C low). Noise runs at 85 C
+at every corner, and the trim rows at 27 C over eight mismatch samples.
 
 The fft, step, power, clocks and ota rows and phase_margin_hold come from the
 extracted core with the other blocks as schematics and estimated wire loads between
@@ -159,6 +160,11 @@ with the bias current at each corner. `python -m tubahold.size --gbw 120e6 --cl 
 then writes the OTA widths into `cells/ota.spice`, and `make size-check` fails when
 the committed widths differ from what it would write.
 
+`make datasheet` writes the results, the pending list and the curves of
+`doc/datasheet.rst` from the last runs in build/signoff (`RUNS=` names another
+folder). It refuses a run whose recorded inputs differ from the files now, so a run
+must follow every change to a netlist, a bench deck or the core's GDS.
+
 `make gds` draws the core into build/gds/core.gds, `make layout` then runs
 `signoff run signoff/core.toml` (DRC, LVS, extraction and the OTA bench on the
 extracted core at three corners), and `make picture` redraws doc/core_layout.png.
@@ -181,6 +187,8 @@ all served under those names.
 
 ## Documents
 
+- `doc/datasheet.rst`: the macro for its users (ports, hold window, operating
+  conditions, results over the corners, trim procedure, open items)
 - `doc/benches.rst`: what each bench runs and prints, its CPU time, and the runs at
   the crossings outside CI
 - `doc/design_review.rst`: the review's findings and the run that covers each
