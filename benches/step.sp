@@ -57,6 +57,7 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 save v(outp) v(outn) v(clk) v(half)
 run
 let vd = v(outp) - v(outn)
+wrdata step.txt vd v(clk)
 meas tran hold_start when v(clk) = v(half) fall = 13
 let t45 = hold_start + 45n
 let tfinal = hold_start + 390n

@@ -34,7 +34,9 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
      - 452 s
    * - step
      - whole macro, input toggling between plus and minus full scale in mid-hold,
-       thirteen clock cycles, then a 400 ns last hold
+       thirteen clock cycles, then a 400 ns last hold; it writes the differential
+       output and clk to ``step.txt`` in its run folder for the datasheet's
+       settling curve
      - error_mv (45 ns into the last hold against its value at 390 ns)
      - 38 s
    * - power
@@ -110,6 +112,10 @@ CPU minutes). Each bench was run once at one corner with both limits before the
 change. The trim reads moved by at most 0.016 mV (tt, two mismatch samples), every
 clock edge by at most 1 ps with 10 ps steps (tt), the step error from 0.059 to
 0.090 mV (ss_cold, where it is largest) and the power by 0.02 % (tt).
+
+The step bench wrote no waveform file until the datasheet's settling curve needed
+one. With ``step.txt`` added, ``signoff sim`` of the step bench at tt printed the
+same error_mv, step_v and final_v as before (0, 1.59859 V and -0.799305 V).
 
 The fft, step, power, clocks and ota benches and the loop bench's hold loop place
 ``core``, which signoff/tubahold.toml takes from the extraction of the drawn core.
