@@ -83,10 +83,10 @@ Ports
      - input
      - common-mode reference from the ADC, 0.85 V, with 10 pF of decoupling on the
        host side. It drives one amplifier gate in the trim DAC and the CMFB's
-       refresh capacitors, so it carries no DC current. The mean of the refresh
-       charge over a clock period read -0.019 uA on the power bench at tt and
-       -0.017 to +0.015 uA on the trim bench at 27 C over three corners and eight
-       mismatch samples (run of commit 12d9332).
+       refresh capacitors, so it carries no DC current. Its mean current read
+       -0.019 uA over ten clock periods on the power bench at tt, and -0.017 to
+       +0.015 uA over two clock periods on the trim bench at 27 C, three corners
+       and eight mismatch samples (run of commit 12d9332).
    * - clk
      - input
      - 10 MHz CMOS clock, 50 % duty. High samples and low holds.
@@ -706,13 +706,13 @@ file by ``make datasheet``.
 
 .. generated pending end
 
-The following are not characterised at all:
+Two more limits of the results should be noted:
 
-- supply rejection, although the SerDes next door makes the supply noisy
-- the layout of the blocks other than the core (switches, bootstrapped switches,
-  clock generator, bias and trim DAC), whose figures come from schematics with
-  estimated wire loads between the cells
-- the OTA at the feedback factor of 0.45 of the later residue stage
+- Supply rejection is not characterised, although the SerDes next door makes the
+  supply noisy.
+- The blocks other than the core (switches, bootstrapped switches, clock generator,
+  bias and trim DAC) are not drawn, so their part of every figure comes from
+  schematics with estimated wire loads between the cells.
 
 Logic
 -----
