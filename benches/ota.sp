@@ -164,8 +164,10 @@ echo "gain_swing_db = $swing_db"
 alter vsweepp dc=0
 
 * SLEW
-* Read between the quarter points of the full-scale step, per side.
-tran 20p 160n
+* Read between the quarter points of the full-scale step, per side. The run goes
+* on to 260 ns, so the step's tail has settled for the model's time constant.
+tran 20p 260n
+wrdata step.txt v(outp) v(outn)
 let vo = v(outp) - v(outn)
 meas tran vstart avg vo from=90n to=100n
 meas tran vfinal avg vo from=150n to=160n

@@ -220,6 +220,7 @@ let window = v(window)
 let span = window * (v(ronin) ge 0.45) * (v(ronin) le 1.25)
 let drop = v(ronin) - v(ronout)
 let resistance = span * drop / (span * i(vsense) + (1 - span))
+wrdata ron.txt v(ronin) resistance
 let ron = vecmax(resistance)
 let covered = vecmax(span * v(ronin)) - vecmin(span * v(ronin) + (1 - span) * 10)
 if covered gt 0.75

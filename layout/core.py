@@ -1,5 +1,6 @@
 import argparse
 from dataclasses import dataclass
+from datetime import datetime
 from pathlib import Path
 
 import gdstk
@@ -357,7 +358,9 @@ def main():
     library = gdstk.Library()
     library.add(canvas.cell("core"))
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
+    # The epoch as write time, so the same drawing gives the same bytes and the
+    # GDS hash that a sign-off run records still holds after make gds.
+    library.write_gds(args.out, timestamp=datetime(1970, 1, 1))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,152 @@
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tubahold import model
+
+CASES = tomllib.loads((Path(__file__).parent / "cases" / "model_cases.toml").read_text())
+
+
+def parameters(**changes):
+    values = {**CASES["base"], **changes}
+    return model.Parameters(
+        static=np.array(values["static"], dtype=float),
+        gain_mid=values["gain_mid"],
+        gain_swing=values["gain_swing"],
+        beta=values["beta"],
+        tracking=model.Tracking(np.array(values["ron_volts"]), np.array(values["ron_ohms"]), values["series_ohms"],
+                                values["capacitance"]),
+        settling=model.Settling(values["tau"], values["slew"], values["hold_time"]),
+        sampled_noise=values["sampled_noise"],
+        hold_noise=values["hold_noise"],
+        trim_step=values["trim_step"],
+    )
+
+
+NOISELESS = [term for term in model.TERMS if term != "noise"]
+
+
+# GAIN ERROR
+@pytest.mark.parametrize("case", CASES["gain"])
+def test_pure_gain_error_gives_no_spur(case):
+    params = parameters(static=[case.get("offset", 0.0), case["slope"]])
+    result = model.analyse(model.record(params, 4096, 2003, terms=NOISELESS), 2003)
+    assert result.sfdr_db > 200
+    assert result.signal_amplitude == pytest.approx(0.8 * case["slope"], rel=1e-3)
+
+
+# THIRD HARMONIC
+@pytest.mark.parametrize("case", CASES["cubic"])
+def test_cubic_term_gives_its_third_harmonic(case):
+    amplitude, a3 = model.AMPLITUDE, case["a3"]
+    params = parameters(static=[0.0, 1.0, 0.0, a3])
+    result = model.analyse(model.record(params, 4096, 2003, terms=("static_rest", "ota_curve", "settling")), 2003)
+    expected = 20 * math.log10(abs(a3) * amplitude ** 3 / 4 / abs(amplitude + 0.75 * a3 * amplitude ** 3))
+    assert model.spur_dbc(result, 3) == pytest.approx(expected, abs=0.1)
+    assert result.sfdr_db == pytest.approx(-expected, abs=0.1)
+
+
+def test_third_harmonic_is_not_read_as_a_second():
+    params = parameters(static=[0.0, 1.0, 0.0, 2.5e-3])
+    result = model.analyse(model.record(params, 64, 31, terms=NOISELESS), 31)
+    assert model.spur_dbc(result, 2) < -250
+    assert result.spurs[0].harmonic == 3
+
+
+# NOISE
+@pytest.mark.parametrize("case", CASES["noise"])
+def test_noise_of_known_rms_gives_its_sndr(case):
+    params = parameters(sampled_noise=case["sampled_noise"], hold_noise=case["hold_noise"])
+    result = model.analyse(model.record(params, 4096, 2003, terms=("noise",), seed=7), 2003)
+    rms = math.hypot(case["sampled_noise"], case["hold_noise"])
+    expected = 20 * math.log10(model.AMPLITUDE / math.sqrt(2) / rms)
+    assert result.sndr_db == pytest.approx(expected, abs=0.3)
+
+
+def test_noise_is_seeded():
+    params = parameters(sampled_noise=100e-6)
+    first = model.record(params, 64, 31, seed=3)
+    assert np.array_equal(first, model.record(params, 64, 31, seed=3))
+    assert not np.array_equal(first, model.record(params, 64, 31, seed=4))
+
+
+# TRACKING
+def test_flat_on_resistance_lags_by_one_time_constant():
+    params = parameters()
+    tau = (20.0 + 80.0) * 2.5e-12
+    sampled = model.record(params, 4096, 2003, terms=("tracking",))
+    omega = 2 * math.pi * 2003 / 4096 * model.FS
+    times = np.arange(4096) / model.FS
+    expected = model.AMPLITUDE / math.hypot(1, omega * tau) * np.sin(omega * times - math.atan(omega * tau))
+    assert np.max(np.abs(sampled - expected)) < 1e-6
+
+
+def test_on_resistance_that_rises_with_input_gives_a_third_harmonic():
+    flat = model.analyse(model.record(parameters(), 4096, 2003, terms=("tracking",)), 2003)
+    bowed = parameters(ron_volts=[0.45, 0.85, 1.25], ron_ohms=[60.0, 20.0, 60.0])
+    result = model.analyse(model.record(bowed, 4096, 2003, terms=("tracking",)), 2003)
+    assert flat.sfdr_db > 150
+    assert -120 < model.spur_dbc(result, 3) < -60
+
+
+# SETTLING
+def test_settling_slews_then_settles():
+    settling = model.Settling(tau=2e-9, slew=50e6, hold_time=48e-9)
+    assert settling.error(np.array([0.05]))[0] == pytest.approx(-0.05 * math.exp(-24), rel=1e-6)
+    linear_from = 50e6 * 2e-9
+    slewing = (0.8 - linear_from) / 50e6
+    assert settling.error(np.array([0.8]))[0] == pytest.approx(-linear_from * math.exp(-(48e-9 - slewing) / 2e-9), rel=1e-6)
+    assert settling.error(np.array([-0.8]))[0] == pytest.approx(-settling.error(np.array([0.8]))[0])
+    short = model.Settling(tau=2e-9, slew=10e6, hold_time=48e-9)
+    assert short.error(np.array([0.8]))[0] == pytest.approx(-(0.8 - 10e6 * 48e-9))
+
+
+def test_static_split_adds_up_to_the_staircase():
+    params = parameters(static=[1e-4, 0.998, 2e-5, -3e-4, 0.0, 1e-5], gain_swing=400.0, tau=3e-9, slew=3e7)
+    volts = np.linspace(-0.8, 0.8, 33)
+    parts = params.offset + params.slope * volts + params.ota_curve(volts) + params.settling.error(volts) \
+        + params.static_rest(volts)
+    assert np.allclose(parts, params.static_transfer(volts), atol=1e-12)
+
+
+# TRIM
+def test_trim_search_on_the_model_offset():
+    params = parameters(static=[-5.3e-3, 1.0], trim_step=0.7e-3)
+    code = params.trim_code()
+    assert code == 16 + round(5.3 / 0.7)
+    residual = params.offset + params.trim_step * (code - 16)
+    assert abs(residual) <= 0.35e-3
+
+
+# REFUSALS
+def test_record_of_wrong_length_is_refused():
+    with pytest.raises(model.ModelError, match="63 points"):
+        model.analyse(np.zeros(63), 31)
+    with pytest.raises(model.ModelError, match="power of two"):
+        model.record(parameters(), 100, 31)
+
+
+def test_non_finite_parameter_is_refused():
+    with pytest.raises(model.ModelError, match="beta"):
+        parameters(beta=math.nan)
+    with pytest.raises(model.ModelError, match="static"):
+        parameters(static=[0.0, math.inf])
+    with pytest.raises(model.ModelError, match="tracking.ohms"):
+        parameters(ron_ohms=[20.0, math.nan])
+
+
+def test_non_coherent_bin_is_refused():
+    with pytest.raises(model.ModelError, match="shares a factor"):
+        model.record(parameters(), 64, 30)
+    with pytest.raises(model.ModelError, match="shares a factor"):
+        model.record(parameters(), 4096, 2002)
+    with pytest.raises(model.ModelError, match="outside"):
+        model.record(parameters(), 64, 33)
+
+
+def test_unknown_term_is_refused():
+    with pytest.raises(model.ModelError, match="unknown"):
+        model.record(parameters(), 64, 31, terms=("kickback",))
