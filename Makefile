@@ -22,7 +22,7 @@ tables:
 size-check: tables
 	python3 -m tubahold.size --gbw 120e6 --cl 2e-12 --check
 
-fft step noise loop power startup clocks switch ota: gds
+fft step noise loop residue power startup clocks switch ota: gds
 	signoff sim $(CONFIG) $@ --corner $(corner_$(CORNER)) --samples 0 $(at_temp)
 
 trim: gds
