@@ -57,6 +57,17 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        with the top level's wire-load estimates
      - hold_pm_deg, cmfb_pm_deg, hold_dc_phase_deg
      - 6 s
+   * - residue
+     - the loop bench's hold loop with a second copy of the sampling capacitors
+       from the top plates to driven nodes, as the input capacitors of the later
+       1.5-bit residue stage (beta near 0.45); Tian probe at the bottom plates,
+       beta from the top plates against the bottom plates at 1 MHz; one transient
+       with the stage's worst residue step on the driven nodes (output from reset
+       to 0.8 V differential), then a swing across the whole 1.6 V range, each
+       read 45 ns after it against its value 400 ns after it
+     - residue_pm_deg, residue_beta, residue_error_mv, residue_swing_error_mv,
+       residue_ugf_mhz, residue_dc_phase_deg
+     - 22 s
    * - ota
      - the core's OTA in its hold loop on its own bias cell; AC with both outputs
        held at AC ground gives the unity-gain frequency of its output current into
@@ -98,7 +109,8 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
 
 Times are wall seconds of each run at tt inside the ``.ci/run`` of commit 12d9332,
 with eight runs sharing eight cores and one ngspice thread each (noise at 85 C, trim
-on its first mismatch sample at 27 C). That ``.ci/run`` took 34 minutes (166 CPU
+on its first mismatch sample at 27 C). The residue bench came later, and its time
+is from a run of its own on one core. That ``.ci/run`` took 34 minutes (166 CPU
 minutes), with the three configurations one after the other on every core: setup
 and tests 1.3 minutes, core 1.2, crossings 7.8 and tubahold 24, of which the planted
 fault's run took 6.
@@ -111,18 +123,18 @@ change. The trim reads moved by at most 0.016 mV (tt, two mismatch samples), eve
 clock edge by at most 1 ps with 10 ps steps (tt), the step error from 0.059 to
 0.090 mV (ss_cold, where it is largest) and the power by 0.02 % (tt).
 
-The fft, step, power, clocks and ota benches and the loop bench's hold loop place
-``core``, which signoff/tubahold.toml takes from the extraction of the drawn core.
-The noise bench, the loop bench's CMFB loop and the trim bench place the core's
-cells from the schematic, with the first cut's wire-load estimates for the core's
-own wiring. The extraction has 393 devices against 124 in the schematic, because
-each wide device is drawn as fingers of up to 20 um, and a whole-macro run takes
-about three times as long as on the schematic.
+The fft, step, power, clocks, ota and residue benches and the loop bench's hold
+loop place ``core``, which signoff/tubahold.toml takes from the extraction of the
+drawn core. The noise bench, the loop bench's CMFB loop and the trim bench place
+the core's cells from the schematic, with the first cut's wire-load estimates for
+the core's own wiring. The extraction has 393 devices against 124 in the
+schematic, because each wide device is drawn as fingers of up to 20 um, and a
+whole-macro run takes about three times as long as on the schematic.
 
-The loop and noise benches print no figure unless both outputs sit within 10 mV of
-vcm and both top plates within 10 mV of vcmi at the operating point, and the loop
-bench prints no hold margin unless the hold loop's phase, read where the loop gain
-peaks, is within 10 degrees of 180.
+The loop, residue and noise benches print no figure unless both outputs sit within
+10 mV of vcm and both top plates within 10 mV of vcmi at the operating point, and
+the loop and residue benches print no hold margin unless the hold loop's phase,
+read where the loop gain peaks, is within 10 degrees of 180.
 
 Runs at the crossings outside CI
 --------------------------------

@@ -360,3 +360,74 @@ restarted it, so the bench now skips that case. ``reset`` drops every ``alter`` 
 ``option temp`` and returns to the deck's ``.temp``, so the supply reads change the
 supply inside the running transient, and the reads settle within 0.5 uV four clock
 cycles after each step.
+
+Residue stage at beta 0.45
+--------------------------
+
+The later 1.5-bit residue stage will reuse the OTA with a second 2.5 pF capacitor
+per side on the top plates, which lowers beta from 0.84 to about 0.45. The residue
+bench places the extracted core in hold with such a capacitor per side and reads
+the hold loop's phase margin and the settling after the stage's worst residue step
+(the output from reset to 0.8 V differential). The figures below come from
+``signoff sim signoff/tubahold.toml residue --corner C --samples 0``, run at each
+corner one after the other on one core on 2026-12-25, on commit 5792752.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - beta
+     - loop unity gain (MHz)
+     - phase margin (deg)
+     - error 45 ns after the residue step (mV)
+     - error 45 ns after a 1.6 V swing (mV)
+     - run time (s)
+   * - tt
+     - 0.455
+     - 25.3
+     - 85.1
+     - 1.16
+     - 23.5
+     - 23
+   * - ss_cold
+     - 0.464
+     - 18.4
+     - 84.9
+     - 23.3
+     - 546
+     - 23
+   * - ss_hot
+     - 0.457
+     - 19.9
+     - 85.2
+     - 5.92
+     - 93.2
+     - 22
+   * - ff_hot
+     - 0.442
+     - 35.7
+     - 84.9
+     - 0.023
+     - 0.29
+     - 22
+
+The loop is stable with margin at every corner, but the settling misses its
+0.8 mV at tt, ss_hot and ss_cold, so the row residue_settling and beta_045 stay
+pending. The step pushes the top plates 0.41 V apart at tt and 0.47 V at ss_cold,
+far outside the input pair's linear range, and the outputs slew (about 14 V/us per
+side at ss_cold) before the loop's own time constant, 8.7 ns at ss_cold, takes
+over. At ss_cold the top plates are still 0.12 V apart 25 ns after the step.
+
+We checked that the miss is neither numerical nor from the layout. At tt the
+reads move by under 0.001 mV with time steps of at most 0.05 ns or with
+reltol=1e-4, and the schematic core reads 20.9 mV at ss_cold against 23.3 mV on
+the extraction. Meeting the row needs more slew and bandwidth from the OTA at the
+slow corners, which means more current. The margin leaves room for it, since the
+macro's own hold loop crosses at 52.7 MHz on the same OTA with 79 degrees at tt.
+
+The output moved 0.772 V for the 0.8 V step at tt, so the gain from the driven
+nodes is 0.965, not 1. The extraction puts 99 fF of wiring between each bottom
+plate and its own top plate, which adds to the flipped capacitor but not to the
+schematic copy that stands for the input capacitor. The sample-and-hold does not
+see this, because one capacitor samples and holds, but the residue stage must draw
+its input capacitors with the same wiring, or its gain will be about 1.8 % low.
