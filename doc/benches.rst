@@ -59,6 +59,17 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        with the top level's wire-load estimates
      - hold_pm_deg, cmfb_pm_deg, hold_dc_phase_deg
      - 6 s
+   * - residue
+     - the loop bench's hold loop with a second copy of the sampling capacitors
+       from the top plates to driven nodes, as the input capacitors of the later
+       1.5-bit residue stage (beta near 0.45); Tian probe at the bottom plates,
+       beta from the top plates against the bottom plates at 1 MHz; one transient
+       with the stage's worst residue step on the driven nodes (output from reset
+       to 0.8 V differential), then a swing across the whole 1.6 V range, each
+       read 45 ns after it against its value 400 ns after it
+     - residue_pm_deg, residue_beta, residue_error_mv, residue_swing_error_mv,
+       residue_ugf_mhz, residue_dc_phase_deg
+     - 22 s
    * - ota
      - the core's OTA in its hold loop on its own bias cell; AC with both outputs
        held at AC ground gives the unity-gain frequency of its output current into
@@ -100,7 +111,8 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
 
 Times are wall seconds of each run at tt inside the ``.ci/run`` of commit 12d9332,
 with eight runs sharing eight cores and one ngspice thread each (noise at 85 C, trim
-on its first mismatch sample at 27 C). That ``.ci/run`` took 34 minutes (166 CPU
+on its first mismatch sample at 27 C). The residue bench came later, and its time
+is from a run of its own on one core. That ``.ci/run`` took 34 minutes (166 CPU
 minutes), with the three configurations one after the other on every core: setup
 and tests 1.3 minutes, core 1.2, crossings 7.8 and tubahold 24, of which the planted
 fault's run took 6.
@@ -117,18 +129,19 @@ The step bench wrote no waveform file until the datasheet's settling curve neede
 one. With ``step.txt`` added, ``signoff sim`` of the step bench at tt printed the
 same error_mv, step_v and final_v as before (0, 1.59859 V and -0.799305 V).
 
-The fft, step, power, clocks and ota benches and the loop bench's hold loop place
-``core``, which signoff/tubahold.toml takes from the extraction of the drawn core.
-The noise bench, the loop bench's CMFB loop and the trim bench place the core's
-cells from the schematic, with the first cut's wire-load estimates for the core's
-own wiring. The extraction has 393 devices against 124 in the schematic, because
-each wide device is drawn as fingers of up to 20 um, and a whole-macro run takes
-about three times as long as on the schematic.
+The fft, step, power, clocks, ota, residue and trim benches and the loop bench's
+hold loop place ``core``, which signoff/tubahold.toml takes from the extraction of
+the drawn core. The noise bench, the loop bench's CMFB loop and the model bench
+place the core's cells from the schematic, with the first cut's wire-load estimates
+for the core's own wiring. The extraction has 393 devices against 124 in the
+schematic, because each wide device is drawn as fingers of up to 20 um. A
+whole-macro transient takes about 1.7 times as long on it at tt (trim: 70 s
+against 41 s on one sample) and up to three times as long under a full CI load.
 
-The loop and noise benches print no figure unless both outputs sit within 10 mV of
-vcm and both top plates within 10 mV of vcmi at the operating point, and the loop
-bench prints no hold margin unless the hold loop's phase, read where the loop gain
-peaks, is within 10 degrees of 180.
+The loop, residue and noise benches print no figure unless both outputs sit within
+10 mV of vcm and both top plates within 10 mV of vcmi at the operating point, and
+the loop and residue benches print no hold margin unless the hold loop's phase,
+read where the loop gain peaks, is within 10 degrees of 180.
 
 Runs at the crossings outside CI
 --------------------------------
