@@ -12,7 +12,7 @@ corner_ss := ss_cold
 corner_ff := ff_hot
 at_temp := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: setup tables size-check fft trim step noise loop power startup clocks switch ota test gds layout picture crossings signoff check datasheet
+.PHONY: setup tables size-check fft trim step noise loop residue power startup clocks switch ota model test gds layout picture crossings signoff check datasheet
 
 setup:
 	/usr/bin/python3 -m venv .venv
@@ -29,6 +29,15 @@ fft step noise loop residue power startup clocks switch ota: gds
 
 trim: gds
 	signoff sim $(CONFIG) trim --corner $(corner_$(CORNER)) --samples 2 --seed $(SEED) --at temp=$(or $(TEMP),27)
+
+# The model bench at every locked corner, each into a folder of its own, so the
+# last sign-off run in build/signoff stays whole for make datasheet.
+model: gds
+	status=0; \
+	for corner in tt ss_cold ss_hot ff_hot; do \
+		signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || status=1; \
+	done; \
+	exit $$status
 
 test:
 	python3 -m pytest -q
@@ -53,11 +62,16 @@ signoff: gds
 datasheet:
 	python3 -m tubahold.datasheet --runs $(RUNS) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT))
 
-# The configurations run one after the other on every core. Run side by side,
-# they put twelve simulations on eight cores and took longer in all.
+# The three configurations run side by side: the main one on every core, the
+# crossings on two and the core on one. One after the other, the cores stood
+# idle while the last long runs of each configuration finished.
 check: test size-check gds
+	mkdir -p build/logs
 	status=0; \
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		signoff run $$config -j $(JOBS) || status=1; \
-	done; \
+	signoff run signoff/crossings.toml -j 2 > build/logs/crossings.log 2>&1 & crossings=$$!; \
+	signoff run signoff/core.toml -j 1 > build/logs/core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	wait $$crossings || status=1; \
+	wait $$core || status=1; \
+	cat build/logs/crossings.log build/logs/core.log; \
 	exit $$status

@@ -59,6 +59,18 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        with the top level's wire-load estimates
      - hold_pm_deg, cmfb_pm_deg, hold_dc_phase_deg
      - 6 s
+   * - model
+     - ``python3 -m tubahold.model_bench``: the error-and-noise model's own block
+       runs at the corner, each a deck through ngspice in a folder of its own: a
+       staircase of 21 differential levels over 1.6 Vppd through the whole macro,
+       one clock cycle a level, then two reads at codes 16 and 24 with the inputs
+       at zero; the switch, ota and noise decks as they stand; the fft deck as the
+       transistor run on bin 31. The model then gives a 4096-point spectrum on bin
+       2003 with seeded noise and a 64-point one on bin 31 without noise, and the
+       spur breakdown by term
+     - sndr_db, sfdr_model_db, sfdr_transistor_db, sfdr_gap_db, and every
+       parameter with the block run that set it
+     - 313 s
    * - residue
      - the loop bench's hold loop with a second copy of the sampling capacitors
        from the top plates to driven nodes, as the input capacitors of the later

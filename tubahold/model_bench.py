@@ -24,6 +24,7 @@ MINUTES = 20  # longest block run
 SHORT_RECORD, SHORT_BIN = 64, 31
 LONG_RECORD, LONG_BIN = 4096, 2003
 NOISE_SEED = 2003
+NOISE_TEMP = 85  # as the noise row; at -40 C the sampling switch's DC gate falls below the noise bench's guard
 
 STAIRCASE = """tuba-hold static staircase
 .include cells/core.spice
@@ -230,7 +231,6 @@ def fit_static(levels, values):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
     root = Path.cwd()
 
     # BLOCK RUNS AT THIS CORNER
@@ -247,7 +247,8 @@ def main():
     gain_mid = 10 ** (need(ota, "gain_mid_db", "ota") / 20)
     gain_swing = 10 ** (need(ota, "gain_swing_db", "ota") / 20)
 
-    noise, _ = simulate(folder, "noise", (root / "benches/noise.sp").read_text())
+    title, body = (root / "benches/noise.sp").read_text().split("\n", 1)
+    noise, _ = simulate(folder, "noise", f"{title}\n.temp {NOISE_TEMP}\n{body}")
     beta = need(noise, "beta", "noise")
     capacitance = need(noise, "cs_pf", "noise") * 1e-12
 
@@ -268,7 +269,7 @@ def main():
             "offset and trim step": f"staircase: held output at zero input, codes {trim.MIDDLE} and {STEP_CODE}",
             "on-resistance": "switch bench: ramp through the bootstrapped switch; top-plate switch at vcmi",
             "OTA gain and step": "ota bench: gain at mid and full swing, full-scale step",
-            "beta, Cs and noise": "noise bench: .noise of the hold and sampling configurations (an estimate)",
+            "beta, Cs and noise": f"noise bench at {NOISE_TEMP} C: .noise of the hold and sampling configurations (an estimate)",
         },
     )
 
@@ -310,7 +311,7 @@ def main():
     print(f"cs_pf = {capacitance * 1e12:.4f}")
     print(f"sampled_uv = {params.sampled_noise * 1e6:.3f}")
     print(f"hold_uv = {params.hold_noise * 1e6:.3f}")
-    print(f"ktc_uv = {model.ktc_noise(capacitance, beta, temp) * 1e6:.3f}")
+    print(f"ktc_uv = {model.ktc_noise(capacitance, beta, NOISE_TEMP) * 1e6:.3f}")
 
     # SPUR BREAKDOWN BY TERM
     print(f"spur breakdown, {LONG_RECORD} points on bin {LONG_BIN}, each term alone over the staircase's line")
