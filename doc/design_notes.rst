@@ -412,8 +412,7 @@ corner one after the other on one core on 2026-12-25, on commit 5792752.
      - 22
 
 The loop is stable with margin at every corner, but the settling misses its
-0.8 mV at tt, ss_hot and ss_cold, so the row residue_settling and beta_045 stay
-pending. The step pushes the top plates 0.41 V apart at tt and 0.47 V at ss_cold,
+0.8 mV at tt, ss_hot and ss_cold, so the row residue_settling stays pending. The step pushes the top plates 0.41 V apart at tt and 0.47 V at ss_cold,
 far outside the input pair's linear range, and the outputs slew (about 14 V/us per
 side at ss_cold) before the loop's own time constant, 8.7 ns at ss_cold, takes
 over. At ss_cold the top plates are still 0.12 V apart 25 ns after the step.
@@ -431,3 +430,129 @@ plate and its own top plate, which adds to the flipped capacitor but not to the
 schematic copy that stands for the input capacitor. The sample-and-hold does not
 see this, because one capacitor samples and holds, but the residue stage must draw
 its input capacitors with the same wiring, or its gain will be about 1.8 % low.
+
+Error-and-noise model
+---------------------
+
+``tubahold/model.py`` computes one held sample at a time:
+
+.. code-block:: text
+
+   y[n] = S(xs[n]) + g (ns[n] + nh[n]) + step (code - 16)
+
+Here xs is the differential charge that each side's bottom plate holds when p1a
+falls. It is found by integrating each side's tracking, dv/dt = (vin - v) / tau(v)
+with tau = (50 ohm + Ron(v) + Rtop) Cs, over twelve time constants before the
+sampling instant. S is the static transfer of the whole macro, a seventh-order
+polynomial through a staircase of 21 differential levels over 1.6 Vppd, read where
+the next stage's window opens. g is its slope. ns and nh are the sampled kT/C and the
+hold-phase OTA noise, input-referred, drawn from a seeded generator. The last term
+is the trim, with the code that the tester's binary search of ``tubahold.trim``
+finds on the model's own offset.
+
+The staircase holds finite gain, the OTA's static curve, charge injection and the
+settling and slew over the real hold time in one curve. The held output is reset in
+every sampling phase, so each held value depends on its own sample only. For the
+spur breakdown, S is split into its line, the OTA curve, settling and a rest. The
+OTA curve comes from the OTA's gain at mid swing and at 0.8 V differential (1/A
+rising with the output squared), and the settling from the OTA's full-scale step
+(slew, then one time constant, over the hold time from p2 rising to the read). The
+rest is the staircase less the other three, so the parts add up to S and no term is
+counted twice. The two-point OTA curve is only an estimate of the OTA's share, so
+the rest holds charge injection and the error of that estimate, and the two partly
+cancel.
+
+Every parameter comes from a run that the model bench makes at its own corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - parameter
+     - block run
+   * - S, its slope and the offset at code 16
+     - staircase through the whole macro, one clock cycle a level, read 0.2 ns
+       before clk rises
+   * - trim step
+     - the same transient, zero input at codes 16 and 24
+   * - hold time
+     - the same transient, p2 rising to the read
+   * - Ron(v), Rtop
+     - switch bench (ramp through the bootstrapped switch, top-plate switch at vcmi)
+   * - OTA gain at mid and full swing, slew, time constant
+     - ota bench (gain search, full-scale step, whose run goes on to 260 ns for the
+       tail)
+   * - Cs, beta, sampled and hold noise
+     - noise bench at 85 C, an estimate from ``.noise``
+
+The noise terms are taken at 85 C at every corner, as the noise row is judged, so
+the model's SNDR at the cooler corners is pessimistic by up to 1.9 dB. The model
+bench's own transistor run is the fft deck, on the same schematic cells, read where
+the window opens. The model bench places the core's cells from the schematic,
+because it runs at four corners twice in each CI run (once more for its planted
+fault) and the fft deck is much slower on the extraction: 168 s at tt on the
+schematic on an idle machine, against 452 s on the extraction in the CI run of
+12d9332 with eight runs sharing the cores.
+
+Each corner's run at the time of writing (``signoff sim signoff/tubahold.toml model
+--corner C --samples 0`` on 2026-12-25; ss_hot and ff_hot on commit 36d1f36, whose
+noise runs at those corners are at 85 C as on e33675c; tt and ss_cold on e33675c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SNDR, 4096 points (dB)
+     - model SFDR, 64 points (dB)
+     - transistor SFDR (dB)
+     - gap (dB)
+     - HD3 by term: tracking, OTA curve, settling, rest (dBc)
+   * - tt
+     - 71.54
+     - 96.85
+     - 96.37
+     - 0.48
+     - -118.0, -94.2, -168.4, -105.7
+   * - ss_cold
+     - 72.06
+     - 97.99
+     - 99.21
+     - 1.22
+     - -121.9, -96.3, -104.1, -101.1
+   * - ss_hot
+     - 72.03
+     - 91.70
+     - 91.40
+     - 0.30
+     - -115.2, -88.9, -123.8, -99.5
+   * - ff_hot
+     - 70.78
+     - 86.36
+     - 86.34
+     - 0.02
+     - -116.3, -81.7, -224.4, -89.3
+
+The SNDR is set by noise at every corner. The spurs stay far inside the amplitudes
+that the plan budgeted for HD3 (switch -78, OTA -78, charge injection -76 dBc).
+
+Two runs on copies of the design tried the model against larger errors at tt. With
+the PMOS cascode-bias diode at ten times its length, the transistors read 71.58 dB
+SFDR and the model 71.49 dB (ss_hot: 62.82 and 62.72 dB). With every sampling
+capacitor unit at a tenth of its side, the model read 48.3 dB SNDR from 2.1 mV of
+sampled noise, and the SFDRs agreed within 0.05 dB. The second, on the eight active
+units only (the dummies carry no signal), is the planted fault on sndr_model. The first was not kept as a fault: at ss_cold it moves the hold
+configuration's operating point 335 mV off vcm, so the noise bench refuses it and
+the model bench stops, which is no catch.
+
+The model assumes that tracking has settled before each sampling instant (tau well
+under the 50 ns of p1) and that the noise is white from one sample to the next.
+
+Noise bench refused at -40 C inside the model bench
+---------------------------------------------------
+
+The first model bench ran the noise deck at each corner's own temperature. At
+ss_cold the deck stopped at its guard: the sampling switch's gate stood only 0.51 V
+above its source at the operating point, against the 0.6 V that the deck asks
+before it trusts the sampling configuration. The noise row never met this, because
+it runs at 85 C only. The model bench now takes the noise terms at 85 C, as the row
+does.

@@ -141,7 +141,7 @@ The held outputs and the 64-point spectrum of the fft bench at tt from the same 
 | extraction, extracted simulation | capacitance extraction of the core; fft, step, power, clocks, ota and the hold loop run on it at every corner, fft and clocks at two crossings |
 | layout of the other blocks | not drawn (switches, bootstrapped switches, clock generator, bias, trim DAC) |
 | gm/ID tables and sizer | `make tables`, `python -m tubahold.size`, checked in CI |
-| error-and-noise model | not written |
+| error-and-noise model | `tubahold/model.py`, fitted at each corner by the model bench to block runs on the schematic |
 
 Rows and parts that are not met or not built are listed in `signoff/pending`, each
 with its reason. CI prints that list.
@@ -151,7 +151,8 @@ with its reason. CI prints that list.
 ```
 make setup        # Python environment in .venv (numpy, scipy, gdstk, matplotlib, pytest)
 make fft          # whole macro at tt; CORNER=ss TEMP=-40 for another corner and temperature
-make check        # unit tests, tables and sizer check, core GDS, then signoff run on every configuration in signoff/
+make model        # error-and-noise model at the four corners
+make check        # unit tests, tables and sizer check, core GDS, then signoff run on the three configurations in signoff/
 ```
 
 `make tables` sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt 27 C, ss 85 C and
@@ -175,6 +176,14 @@ prints the code with the offset before and after trim for each. `make step`,
 `make loop`, `make residue`, `make noise`, `make ota`, `make clocks`, `make switch` and
 `make startup` run the other benches at tt. `make crossings` runs each block's bench
 at the two crossings that no CI configuration holds (signoff/outside/crossings.toml).
+
+`make model` runs the model bench at the four corners, each into build/model/CORNER.
+The bench makes its own block runs at the corner (a staircase through the whole
+macro, the switch, ota and noise decks, and the fft deck as its transistor run), fits
+the error-and-noise model of `tubahold/model.py` to them, and prints the model's
+4096-point SNDR on bin 2003, its 64-point SFDR on bin 31 against the transistor run,
+and the spur breakdown by term. The design notes give the model's equations and the
+run behind each parameter.
 
 ## Tools
 
