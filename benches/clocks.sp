@@ -45,6 +45,7 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * 0.6 of its time.
 .tran 5p 230n 0 10p
 .save v(vdd) v(clk) v(xdut.p1) v(xdut.p1b) v(xdut.p1a) v(xdut.p1ab) v(xdut.p2) v(xdut.p2b) i(vsupply)
+.save v(inp) v(inn) v(xdut.xinp.gate) v(xdut.xinn.gate)
 
 .control
 run
@@ -68,6 +69,16 @@ meas tran t_p1br when v(xdut.p1b)=$&half fall=1 td=200n
 meas tran t_p1ar when v(xdut.p1a)=$&half rise=1 td=200n
 meas tran t_p1abr when v(xdut.p1ab)=$&half fall=1 td=200n
 
+* INPUT SWITCHES AT THEIR BOOSTED GATES
+* The main device counts as off once its gate is within 0.4 V of the input, below
+* its threshold with the source at vcm at every corner.
+let vgs_p = v(xdut.xinp.gate) - v(inp)
+let vgs_n = v(xdut.xinn.gate) - v(inn)
+meas tran t_offp when vgs_p=0.4 fall=1 td=150n
+meas tran t_offn when vgs_n=0.4 fall=1 td=150n
+meas tran t_onp when vgs_p=0.4 rise=1 td=200n
+meas tran t_onn when vgs_n=0.4 rise=1 td=200n
+
 * SLOPES AT THE LOADS
 let slope_max = 0
 foreach node xdut.p1 xdut.p1b xdut.p1a xdut.p1ab xdut.p2 xdut.p2b
@@ -89,7 +100,21 @@ let gap_p1_p2 = (t_p2r - t_p1f)*1e12
 let gap_p1a_p2 = (t_p2r - t_p1af)*1e12
 let gap_p2_p1 = (t_p1r - t_p2f)*1e12
 let gap_p2_p1a = (t_p1ar - t_p2f)*1e12
+let gap_input_p2 = (t_p2r - t_offp)*1e12
+if (t_p2r - t_offn)*1e12 < gap_input_p2
+  let gap_input_p2 = (t_p2r - t_offn)*1e12
+end
+let gap_p2_input = (t_onp - t_p2f)*1e12
+if (t_onn - t_p2f)*1e12 < gap_p2_input
+  let gap_p2_input = (t_onn - t_p2f)*1e12
+end
 let gap = gap_p1_p2
+if gap_input_p2 < gap
+  let gap = gap_input_p2
+end
+if gap_p2_input < gap
+  let gap = gap_p2_input
+end
 if gap_p1a_p2 < gap
   let gap = gap_p1a_p2
 end
@@ -117,6 +142,8 @@ echo "gap_p1_p2_ps = $&gap_p1_p2"
 echo "gap_p1a_p2_ps = $&gap_p1a_p2"
 echo "gap_p2_p1_ps = $&gap_p2_p1"
 echo "gap_p2_p1a_ps = $&gap_p2_p1a"
+echo "gap_input_p2_ps = $&gap_input_p2"
+echo "gap_p2_input_ps = $&gap_p2_input"
 echo "skew_p1_fall_ps = $&skew_p1_fall"
 echo "skew_p1_rise_ps = $&skew_p1_rise"
 echo "skew_p1a_fall_ps = $&skew_p1a_fall"

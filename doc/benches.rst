@@ -101,9 +101,10 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
      - 1 s
    * - clocks
      - whole macro, 230 ns, phases measured at the switch gates with their real
-       loads
+       loads; each input switch counts as off once its boosted gate is within 0.4 V
+       of the input
      - gap_ps, advance_ps, p2_delay_ns (clk rising at the pin to p2 falling), each
-       gap and skew
+       gap (gap_input_p2_ps and gap_p2_input_ps at the boosted gates) and skew
      - 105 s
    * - switch
      - bootstrapped switch with its sampling capacitor and a full-scale input; flip

@@ -603,10 +603,11 @@ Curves
 ------
 
 The curves below are drawn by ``make datasheet`` from the same runs. The step
-bench's input keeps changing every 100 ns through its long last hold, and each of
-those edges couples a small step onto the held output, which shows as the later
-bumps in the settling curve. The trim curve numbers the reads in the order that the
-tester makes them.
+bench's input keeps toggling every 100 ns through its long last hold, and the later
+bumps of about 0.03 mV in the settling curve come 100 ns apart. We have not traced
+them further. They have decayed well below the 0.8 mV band long before the final
+value is read. The trim curve numbers the reads in the order that the tester makes
+them.
 
 .. generated curves begin
 

@@ -556,3 +556,21 @@ above its source at the operating point, against the 0.6 V that the deck asks
 before it trusts the sampling configuration. The noise row never met this, because
 it runs at 85 C only. The model bench now takes the noise terms at 85 C, as the row
 does.
+
+Input switch still on when p2 rose
+----------------------------------
+
+The clocks bench timed the non-overlap at the p1 pin of each switch. The input
+switches are bootstrapped, and their own gates come down through two soft buffer
+stages and the gate discharge, 0.6 ns after p1 falls at ff_hot and 1.36 ns at
+ss_cold. p2 rose 1.06 ns after p1 at ss_cold, so the input switch still conducted
+for about 300 ps into the hold. A run of the design review at ss_cold with the
+full-scale input read up to 1.1 pC a sample drawn from the input pin as the switch
+turned off. The sample itself was safe, because p1a had already opened the top
+plates. The clocks bench now also reads each input switch at its
+boosted gate (off once the gate is within 0.4 V of the input), and the first two
+stages of the p2 delay chain went from L = 0.5 to 1.3 um. The smallest gap at the
+boosted gates is now 680 ps at ss_cold and 699 ps at ff, -40 C (``signoff sim`` of
+the clocks bench at tt, ss_cold, ss_hot, ff_hot and the two crossings on
+2026-12-25). p2 rises about 1 ns later in every hold, so the OTA has that much
+less of the hold to settle.

@@ -136,3 +136,27 @@ def test_worst_corner_is_found_in_either_order(order):
     records = [{"where": "tt", "value": 0.02}, {"where": "ss_cold", "value": 0.09}][::order]
     assert worst_where(records, {"name": "settling", "max": 0.8}) == "ss_cold"
     assert worst_where(records, {"name": "gain", "min": 0}) == "tt"
+
+
+def test_changed_command_bench_makes_the_run_stale(tmp_path):
+    import subprocess
+
+    from tubahold.datasheet import changed_sources
+
+    def git(*arguments):
+        subprocess.run(["git", "-C", str(tmp_path), *arguments], check=True, capture_output=True)
+
+    (tmp_path / "tubahold").mkdir()
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "tubahold" / "bench.py").write_text("print('gain_db = 60')\n")
+    (tmp_path / "signoff" / "pending").write_text("")
+    git("init", "-q")
+    git("-c", "user.name=bench", "-c", "user.email=bench@localhost", "add", ".")
+    git("-c", "user.name=bench", "-c", "user.email=bench@localhost", "commit", "-qm", "run")
+    assert changed_sources(tmp_path, "HEAD") == []
+    (tmp_path / "signoff" / "pending").write_text("demo:spec:gain  open\n")
+    assert changed_sources(tmp_path, "HEAD") == []
+    (tmp_path / "tubahold" / "bench.py").write_text("print('gain_db = 61')\n")
+    assert changed_sources(tmp_path, "HEAD") == ["tubahold/bench.py"]
+    with pytest.raises(RunError, match="cannot compare"):
+        changed_sources(tmp_path, "0123456")

@@ -121,6 +121,16 @@ def test_trim_search_on_the_model_offset():
     assert abs(residual) <= 0.35e-3
 
 
+def test_trim_search_with_noisy_reads():
+    quiet = parameters(static=[-5.3e-3, 1.0], trim_step=0.7e-3)
+    assert quiet.trim_code(seed=5) == quiet.trim_code()
+    noisy = parameters(static=[-5.3e-3, 1.0], trim_step=0.7e-3, sampled_noise=0.5e-3)
+    codes = {noisy.trim_code(seed=seed) for seed in range(20)}
+    assert noisy.trim_code(seed=3) == noisy.trim_code(seed=3)
+    assert len(codes) > 1
+    assert all(abs(code - 16 - 5.3 / 0.7) <= 4 for code in codes)
+
+
 # REFUSALS
 def test_record_of_wrong_length_is_refused():
     with pytest.raises(model.ModelError, match="63 points"):

@@ -142,6 +142,22 @@ def clone_commit(folder, written):
     return commit if int(seconds) <= written.timestamp() else None
 
 
+SOURCES = ["benches", "cells", "layout", "signoff", "tubahold", ":(exclude)signoff/pending"]
+
+
+def changed_sources(root, commit):
+    """Files that decide a run's figures (decks, command benches, cells, layout, configurations) and differ from commit.
+
+    signoff records only the decks, netlists and GDS that it reads, so a command bench or a configuration changed
+    after the run would otherwise go unseen.
+    """
+    result = subprocess.run(["git", "-C", str(root), "diff", "--name-only", commit, "--", *SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RunError(f"git cannot compare {root} with commit {commit}: {result.stderr.strip()}")
+    return result.stdout.split()
+
+
 def load_run(name, folder, root, netlists, commit=None):
     """A finished run whose recorded inputs equal the files in root and which lists every one of netlists."""
     folder, root = Path(folder), Path(root)
@@ -393,7 +409,15 @@ def main(argv=None):
             netlists = set(named_netlists(configuration(root / config)[2]))
             if whole:
                 netlists |= {path.relative_to(root).as_posix() for path in root.glob("cells/*.spice")}
-            runs.append((load_run(name, Path(args.runs) / name, root, sorted(netlists), args.commit), config))
+            run = load_run(name, Path(args.runs) / name, root, sorted(netlists), args.commit)
+            if run.commit is None:
+                raise RunError(f"the commit of the run in {run.folder} is not known (its clone has changes, or its "
+                               f"HEAD is newer than the report); give it with --commit")
+            changed = changed_sources(root, run.commit)
+            if changed:
+                raise RunError(f"{changed[0]} differs from commit {run.commit}, on which the run in {run.folder} was "
+                               f"made; run signoff again")
+            runs.append((run, config))
         blocks = {"results": results_block(runs, root), "pending": pending_block(root / "signoff/pending")}
         blocks["curves"], failures = curves_block(runs[0][0], root, args.document, runs[0][1])
         write_document(args.document, blocks)

@@ -163,9 +163,19 @@ class Parameters:
         line = self.offset + self.slope * volts
         return self.static_transfer(volts) - line - self.ota_curve(volts) - self.settling.error(volts)
 
-    def trim_code(self):
-        """The tester's binary search run on the model's own offset."""
-        return trim.search(lambda code: self.offset + self.trim_step * (code - trim.MIDDLE)).code
+    def trim_code(self, seed=None):
+        """The tester's binary search run on the model's own offset.
+
+        With a seed, each read carries one held sample's noise, as the tester reads one hold a code.
+        """
+        rng = np.random.default_rng(seed) if seed is not None else None
+        spread = self.slope * math.hypot(self.sampled_noise, self.hold_noise)
+
+        def read(code):
+            noise = rng.normal(0, spread) if rng is not None else 0.0
+            return self.offset + self.trim_step * (code - trim.MIDDLE) + noise
+
+        return trim.search(read).code
 
 
 def coherent_frequency(n, signal_bin, fs=FS):
@@ -210,7 +220,7 @@ def record(params, n, signal_bin, terms=TERMS, seed=1, amplitude=AMPLITUDE, fs=F
         rng = np.random.default_rng(seed)
         held = held + params.slope * (rng.normal(0, params.sampled_noise, n) + rng.normal(0, params.hold_noise, n))
     if "trim" in terms:
-        held = held + params.trim_step * (params.trim_code() - trim.MIDDLE)
+        held = held + params.trim_step * (params.trim_code(seed if "noise" in terms else None) - trim.MIDDLE)
     return held
 
 

@@ -286,7 +286,7 @@ def main():
     np.savetxt(folder / "model_4096.txt", np.column_stack([np.arange(long.size), long]), fmt="%d %.9e")
     short_result = model.analyse(short, SHORT_BIN)
     long_result = model.analyse(long, LONG_BIN)
-    gap = abs(short_result.sfdr_db - transistor.early.sfdr_db)
+    gap = abs(short_result.sfdr_db - transistor.sfdr_db)
 
     # PARAMETERS AND SOURCES
     print("model parameters")
@@ -297,7 +297,7 @@ def main():
     print(f"slope = {params.slope:.6f}")
     print(f"offset_before_mv = {offset_16 * 1e3:.4f}")
     print(f"step_mv = {params.trim_step * 1e3:.4f}")
-    code = params.trim_code()
+    code = params.trim_code(NOISE_SEED)
     print(f"code = {code}")
     print(f"offset_after_mv = {abs(params.offset + params.trim_step * (code - trim.MIDDLE)) * 1e3:.4f}")
     print(f"ron_vcm_ohm = {float(np.interp(model.VCM, ron_volts, ron_ohms)):.3f}")
@@ -326,11 +326,15 @@ def main():
     print(short_result.table(6))
     print(f"transistors, {SHORT_RECORD} points on bin {SHORT_BIN}, read where the window opens")
     print(transistor.early.table(6))
+    print(f"transistors, {SHORT_RECORD} points on bin {SHORT_BIN}, read where the window closes")
+    print(transistor.late.table(6))
 
     print(f"sndr_db = {long_result.sndr_db:.3f}")
     print(f"sfdr_4096_db = {long_result.sfdr_db:.3f}")
     print(f"sfdr_model_db = {short_result.sfdr_db:.3f}")
-    print(f"sfdr_transistor_db = {transistor.early.sfdr_db:.3f}")
+    print(f"sfdr_transistor_open_db = {transistor.early.sfdr_db:.3f}")
+    print(f"sfdr_transistor_close_db = {transistor.late.sfdr_db:.3f}")
+    print(f"sfdr_transistor_db = {transistor.sfdr_db:.3f}")
     print(f"sfdr_gap_db = {gap:.3f}")
     return 0
 
