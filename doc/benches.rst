@@ -138,6 +138,13 @@ change. The trim reads moved by at most 0.016 mV (tt, two mismatch samples), eve
 clock edge by at most 1 ps with 10 ps steps (tt), the step error from 0.059 to
 0.090 mV (ss_cold, where it is largest) and the power by 0.02 % (tt).
 
+The trim bench on the extracted core waited 11 clock cycles from the operating
+point before its first read, and a run away from 27 C read the step at 27 C before
+reading it again at its own temperature. In the ``.ci/run`` of 875b5bc its forty
+runs took 4050 s together, so it now waits 5 cycles and reads the step once. With 5
+and with 11 cycles, two mismatch samples at tt and two at ss_cold read the same
+offsets within 0.1 uV and the far read of the step within 4 uV.
+
 The step bench wrote no waveform file until the datasheet's settling curve needed
 one. With ``step.txt`` added, ``signoff sim`` of the step bench at tt printed the
 same error_mv, step_v and final_v as before (0, 1.59859 V and -0.799305 V).

@@ -658,8 +658,8 @@ trim bench). The code is set once at the tester and then held by the host.
 The tester trims each part at 1.80 V and 27 C, with the clock running at 10 MHz:
 
 1. Short inp and inn to vcm, through 50 ohm per side.
-2. Wait at least 1 us for the CMFB to settle. The trim bench waits 11 clock
-   cycles.
+2. Wait at least 1 us after power-up for the CMFB to settle. The trim bench starts
+   from the operating point and waits 5 clock cycles.
 3. Set a code early in p1 and read the held differential output at the end of the
    second hold after it, where the next stage's window opens. The first read, at
    code 16, is the offset before trim.

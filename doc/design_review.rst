@@ -213,3 +213,69 @@ Findings on the first transistor cut
        extracted core (tt, ss_cold, ss_hot, ff_hot, commit 9a47ffc); the trim DAC's,
        clock generator's and CMFB's notes state their benches' runs and were not
        read again; rows gbw and core_gbw, lowest 129.4 MHz at ss_cold
+
+Findings on the finished design
+-------------------------------
+
+The finished design (the drawn core, the model and the residue bench, commit
+c793bef) was read once more as at a design review, by a reviewer who hunted for
+five serious faults and worked each case with single-corner runs on a copy. The
+state column refers to the commit that answers the review (15ef81f) and to the
+runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and state now
+   * - G1
+     - The input switches' boosted gates stay on 0.6 to 1.4 ns after p1 falls at
+       the pin, and p2 rose 1.06 ns after p1 at ss_cold, so the input switch was
+       still on about 300 ps into the hold and drew up to 1.1 pC a sample from the
+       input pin. The clocks bench timed the gap at the p1 pin only.
+     - misses a row (clock_gap)
+     - the first two stages of the p2 delay chain at L = 1.3 um instead of 0.5 um,
+       so p2 waits for the boosted gates
+     - clocks bench reads the gap at the boosted gates too (gap_input_p2_ps);
+       smallest gap 680 ps at ss_cold and 699 ps at ff, -40 C (``signoff sim`` at
+       the four corners and two crossings); rows clock_gap and clock_gap_crossing
+   * - G2
+     - The noise figure has about 3.5 uV of margin, not 9.7 uV: ss, 85 C, 1.71 V
+       with R and C low reads 162.8 uV, the noise bench's sampling switch sits at
+       its DC operating point (sampled term 3.6 uV low), and flicker noise below
+       10 kHz adds about 16 uV.
+     - degrades margin
+     - the noise bench at both crossings; the unboosted switch and the band are
+       not changed (the plan sets the 10 kHz lower bound, R2)
+     - row noise_crossing; the rest stands in the pending list as
+       review:noise_bench, with the review's estimate of 166.5 uV
+   * - G3
+     - The model's offset and trim term is zero at every corner, because its
+       staircase has no mismatch, so the model says nothing about trim.
+     - misleads
+     - the model's search reads with one held sample's noise each; trim yield over
+       parts is not modelled
+     - model bench prints code and offset_after_mv from the noisy search; pending
+       as review:model_trim
+   * - G4
+     - model_agreement is judged against the model bench's own schematic
+       transistor run and its read where the window opens, while the SFDR row
+       uses the extracted core and the worse of two reads.
+     - misleads
+     - the transistor SFDR is now the worse of both reads; the run stays on the
+       schematic for CI's time
+     - row model_agreement; pending as review:model_transistor_run
+   * - G5
+     - The datasheet's open items and the README described a superseded state, and
+       make datasheet could not see a changed command bench or configuration,
+       because signoff records only the decks, netlists and GDS that it reads.
+     - misleads
+     - make datasheet refuses a run whose decks, command benches, cells, layout
+       script or configurations differ from the run's commit; tables and open
+       items written again from the clean-clone run of this change
+     - test_changed_command_bench_makes_the_run_stale; the datasheet's results
+       and open items

@@ -12,7 +12,7 @@ from tubahold.ngspice import Ngspice
 TRIM_TEMP = 27
 PERIOD = 1 / held.FS
 FIRST_EDGE = 20e-9
-SETTLE_CYCLES = 11  # CMFB from the operating point, with margin on its 1 us
+SETTLE_CYCLES = 5  # CMFB from the operating point; reads within 4 uV of 11 cycles at tt and ss_cold
 CYCLES_PER_READ = 2  # the code changes early in p1; the second hold after it is read
 NOMINAL_SUPPLY = 1.80
 SUPPLY_ENDS = (1.71, 1.89)
@@ -165,9 +165,11 @@ def main():
     print(f"search: {result.note}")
 
     # STEP OVER EIGHT CODES
+    # A run away from 27 C reads the step at its own temperature below instead.
     far = far_code(result.code)
-    step = trim.step_per_code([(result.code, result.offset_after), (far, tester.read(far))])
-    vcm_current = tester.vcm_current()
+    if temp == TRIM_TEMP:
+        step = trim.step_per_code([(result.code, result.offset_after), (far, tester.read(far))])
+        vcm_current = tester.vcm_current()
 
     # SAME CODE AT BOTH ENDS OF THE SUPPLY RANGE
     # Only a run at the tester's own supply and temperature makes these reads.
