@@ -39,12 +39,13 @@ xdl1cp p1d3 p1d2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 
 
 * P2 DELAY
 * The input switches' boosted gates come down 0.6 to 1.4 ns after p1 falls at
-* the pin, so p2 is held back until they are off: 680 ps after the gates at
-* ss_cold, 699 ps at ff, -40 C, 880 to 1264 ps elsewhere.
-xdl2an p2d1 p2d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, most of the p1 to p2 delay
-xdl2ap p2d1 p2d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdl2bn p2d2 p2d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdl2bp p2d2 p2d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the pin, so the rise of p2 is held back until they are off: 843 ps after the
+* gates at ss_cold and 771 ps at ff, -40 C. Only the rising edge is slow, because
+* a late fall of p2 delays p1 and shortens the reset before each sample.
+xdl2an p2d1 p2d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, slow on the rise of p2 only
+xdl2ap p2d1 p2d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdl2bn p2d2 p2d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdl2bp p2d2 p2d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, slow on the rise of p2 only
 xdl2cn p2d3 p2d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdl2cp p2d3 p2d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.45 ad=0.1798 as=0.1798 pd=1.82 ps=1.82
 xdl2dn p2d4 p2d3 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38

@@ -63,7 +63,7 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
      - ``python3 -m tubahold.model_bench``: the error-and-noise model's own block
        runs at the corner, each a deck through ngspice in a folder of its own: a
        staircase of 21 differential levels over 1.6 Vppd through the whole macro,
-       one clock cycle a level, then two reads at codes 16 and 24 with the inputs
+       one clock cycle a level, each right after its mirror level, then two reads at codes 16 and 24 with the inputs
        at zero; the switch, ota and noise decks as they stand; the fft deck as the
        transistor run on bin 31. The model then gives a 4096-point spectrum on bin
        2003 with seeded noise and a 64-point one on bin 31 without noise, and the

@@ -444,11 +444,12 @@ Here xs is the differential charge that each side's bottom plate holds when p1a
 falls. It is found by integrating each side's tracking, dv/dt = (vin - v) / tau(v)
 with tau = (50 ohm + Ron(v) + Rtop) Cs, over twelve time constants before the
 sampling instant. S is the static transfer of the whole macro, a seventh-order
-polynomial through a staircase of 21 differential levels over 1.6 Vppd, read where
+polynomial through a staircase of 21 differential levels over 1.6 Vppd, each
+visited right after its mirror level as near half the sample rate, read where
 the next stage's window opens. g is its slope. ns and nh are the sampled kT/C and the
 hold-phase OTA noise, input-referred, drawn from a seeded generator. The last term
 is the trim, with the code that the tester's binary search of ``tubahold.trim``
-finds on the model's own offset.
+finds on the model's own offset, each read carrying one held sample's noise.
 
 The staircase holds finite gain, the OTA's static curve, charge injection and the
 settling and slew over the real hold time in one curve. The held output is reset in
@@ -567,10 +568,28 @@ ss_cold. p2 rose 1.06 ns after p1 at ss_cold, so the input switch still conducte
 for about 300 ps into the hold. A run of the design review at ss_cold with the
 full-scale input read up to 1.1 pC a sample drawn from the input pin as the switch
 turned off. The sample itself was safe, because p1a had already opened the top
-plates. The clocks bench now also reads each input switch at its
-boosted gate (off once the gate is within 0.4 V of the input), and the first two
-stages of the p2 delay chain went from L = 0.5 to 1.3 um. The smallest gap at the
-boosted gates is now 680 ps at ss_cold and 699 ps at ff, -40 C (``signoff sim`` of
-the clocks bench at tt, ss_cold, ss_hot, ff_hot and the two crossings on
-2026-12-25). p2 rises about 1 ns later in every hold, so the OTA has that much
-less of the hold to settle.
+plates. The clocks bench now also reads each input switch at its boosted gate (off
+once the gate is within 0.4 V of the input).
+
+The first fix lengthened the first two stages of the p2 delay chain from L = 0.5 to
+1.3 um. That delayed both edges of p2, and the late fall of p2 delayed p1 in turn,
+so each sample's reset came about 1.5 ns later at ss_cold. The clean-clone CI run
+of 52ddcab then read 91.2 dB SFDR at ss_cold on the extracted core, against 96.6 dB
+before, with spurs off the harmonics near -102 dBc, and the model, which saw none
+of it in its staircase, missed model_agreement by 3.36 dB there. Now only the rise
+of p2 is slow: the pull-down of the first stage and the pull-up of the second have
+L = 1.7 um and the other two keep 0.5 um. ``signoff sim`` on 2026-12-25 read the
+smallest gap at the boosted gates as 843 ps at ss_cold and 771 ps at ff, -40 C, and
+the schematic transistor run of the model bench as 94.4 dB SFDR at ss_cold and 97.0
+dB at tt.
+
+Staircase read in the wrong order for the model
+-----------------------------------------------
+
+The model's staircase first climbed from -0.8 to +0.8 V, so each level followed a
+nearly equal one. Near half the sample rate each held sample follows one of the
+opposite sign, and whatever a hold keeps of the one before then has the opposite
+effect. With the rise of p2 alone held back by L = 1.3 um stages, the staircase read
+2.9 dB more HD3 than the transistors' sine at ss_cold. The staircase now visits
+each level right after its mirror level, and the model agreed within 0.87 dB at
+ss_cold and 0.64 dB at tt (``signoff sim`` of the model bench on 2026-12-25).

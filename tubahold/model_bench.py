@@ -14,7 +14,12 @@ from tubahold import decks, held, model, spectrum, trim
 PERIOD = 1 / held.FS
 FIRST_EDGE = 20e-9
 WARM_CYCLES = 9  # CMFB from the operating point before the first read
-LEVELS = np.linspace(-0.8, 0.8, 21)  # differential input of the staircase, one clock cycle each
+# Differential input levels of the staircase, one clock cycle each. Each level follows
+# one of the opposite sign, as each held sample of an input near half the sample rate
+# does, so what a hold keeps of the one before enters the static curve as the spectra
+# see it. The lead level is not read.
+LEAD = 0.8
+LEVELS = np.array([level for size in np.linspace(0.8, 0.08, 10) for level in (-size, size)] + [0.0])
 STEP_CODE = trim.MIDDLE + 8  # second trim code, read after the staircase
 CODE_CYCLES = 2  # the second hold after a code change is read
 FIT_ORDER = 7
@@ -130,7 +135,7 @@ def need(figures, name, run):
 # STAIRCASE
 
 def staircase_deck():
-    levels = [0.0] * WARM_CYCLES + list(LEVELS) + [0.0] * CODE_CYCLES
+    levels = [0.0] * WARM_CYCLES + [LEAD] + list(LEVELS) + [0.0] * CODE_CYCLES
     positive, negative = ["0 0.85"], ["0 0.85"]
     for cycle in range(1, len(levels)):
         if levels[cycle] == levels[cycle - 1]:
@@ -139,7 +144,7 @@ def staircase_deck():
         for points, sign in ((positive, 1), (negative, -1)):
             points.append(f"{change:.4e} {0.85 + sign * levels[cycle - 1] / 2:.6f}")
             points.append(f"{change + 1e-9:.4e} {0.85 + sign * levels[cycle] / 2:.6f}")
-    code_time = FIRST_EDGE + (WARM_CYCLES + len(LEVELS)) * PERIOD + 1e-9
+    code_time = FIRST_EDGE + (WARM_CYCLES + 1 + len(LEVELS)) * PERIOD + 1e-9
     stop = FIRST_EDGE + len(levels) * PERIOD + 1e-9
     text = STAIRCASE.format(positive=" ".join(positive), negative=" ".join(negative), first_edge=FIRST_EDGE,
                             step_code=STEP_CODE, code_time=f"{code_time:.4e}", code_rise=f"{code_time + 1e-9:.4e}",
@@ -162,7 +167,7 @@ def staircase_reads(where, vdd, cycles):
         if not before.size or end - before[-1] > PERIOD:
             raise BenchError(f"staircase: no p2 edge in the period before the read at {end:.4e} s")
         hold_times.append(end - before[-1])
-    stairs = values[WARM_CYCLES:WARM_CYCLES + len(LEVELS)]
+    stairs = values[WARM_CYCLES + 1:WARM_CYCLES + 1 + len(LEVELS)]
     offset = values[WARM_CYCLES - 1]
     stepped = values[-1]
     return stairs, offset, stepped, float(np.mean(hold_times))
@@ -265,7 +270,7 @@ def main():
         hold_noise=need(noise, "hold_uv", "noise") * 1e-6,
         trim_step=(offset_24 - offset_16) / (STEP_CODE - trim.MIDDLE),
         sources={
-            "static": "staircase: whole macro, 21 levels over 1.6 Vppd at code 16",
+            "static": "staircase: whole macro, 21 levels over 1.6 Vppd at code 16, each after one of opposite sign",
             "offset and trim step": f"staircase: held output at zero input, codes {trim.MIDDLE} and {STEP_CODE}",
             "on-resistance": "switch bench: ramp through the bootstrapped switch; top-plate switch at vcmi",
             "OTA gain and step": "ota bench: gain at mid and full swing, full-scale step",
