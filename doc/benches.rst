@@ -31,18 +31,18 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        stays within 0.1 mV of its value after clk rises
      - sndr_db, sfdr_db, both records' figures, cm_settle_us, hold_valid_ns,
        both spur tables
-     - 452 s
+     - 525 s
    * - step
      - whole macro, input toggling between plus and minus full scale in mid-hold,
        thirteen clock cycles, then a 400 ns last hold; it writes the differential
        output and clk to ``step.txt`` in its run folder for the datasheet's
        settling curve
      - error_mv (45 ns into the last hold against its value at 390 ns)
-     - 38 s
+     - 48 s
    * - power
      - whole macro with the bin-31 input, average over 1.02 to 2.02 us
      - power_mw (supply plus the vcm pin, charged by magnitude), vcm_pin_ua
-     - 38 s
+     - 52 s
    * - noise
      - ``.noise`` of the hold configuration (flip switches closed) and of the
        sampling configuration (input and top-plate switches closed), each with a
@@ -52,13 +52,13 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        on a copy of the sampling capacitors; a third copy just after p1a gives beta
        from an AC run; an estimate
      - input_uv, hold_uv, sampled_uv, sampled_ktc_uv (2kT/(beta Cs)), beta, cs_pf
-     - 28 s
+     - 31 s
    * - loop
      - Tian probe in the hold loop (through the core, so on its extraction) and in
        the CMFB loop of the hold configuration, each OTA on a bias cell of its own
        with the top level's wire-load estimates
      - hold_pm_deg, cmfb_pm_deg, hold_dc_phase_deg
-     - 6 s
+     - 5 s
    * - model
      - ``python3 -m tubahold.model_bench``: the error-and-noise model's own block
        runs at the corner, each a deck through ngspice in a folder of its own: a
@@ -70,7 +70,7 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        spur breakdown by term
      - sndr_db, sfdr_model_db, sfdr_transistor_db, sfdr_gap_db, and every
        parameter with the block run that set it
-     - 313 s
+     - 319 s
    * - residue
      - the loop bench's hold loop with a second copy of the sampling capacitors
        from the top plates to driven nodes, as the input capacitors of the later
@@ -81,7 +81,7 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        read 45 ns after it against its value 400 ns after it
      - residue_pm_deg, residue_beta, residue_error_mv, residue_swing_error_mv,
        residue_ugf_mhz, residue_dc_phase_deg
-     - 22 s
+     - 17 s
    * - ota
      - the core's OTA in its hold loop on its own bias cell; AC with both outputs
        held at AC ground gives the unity-gain frequency of its output current into
@@ -89,11 +89,11 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        0.4 V from vcm gives the DC gain there; a full-scale step gives the slew
      - gbw_mhz, ugf_mhz (into the real hold load), gain_mid_db, gain_swing_db,
        slew_vus
-     - 71 s
+     - 62 s
    * - startup
      - bias alone, 1 us supply ramp from 0 V with every node at 0 V
      - bias_ua, vcmi_v
-     - 1 s
+     - 0 s
    * - startup_slow
      - bias alone, 10 ms supply ramp, and a second copy held at zero current by
        bench clamps until 20 us
@@ -105,12 +105,12 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        of the input
      - gap_ps, advance_ps, p2_delay_ns (clk rising at the pin to p2 falling), each
        gap (gap_input_p2_ps and gap_p2_input_ps at the boosted gates) and skew
-     - 105 s
+     - 132 s
    * - switch
      - bootstrapped switch with its sampling capacitor and a full-scale input; flip
        switch and output short at vcm
      - stress_ratio, ron_ohm, ron_vcm_ohm, hd3_dbc
-     - 27 s
+     - 30 s
    * - trim
      - ``python3 -m tubahold.trim_bench``: whole macro with shorted inputs in one
        ngspice process through libngspice; the binary search of ``tubahold.trim``
@@ -120,15 +120,19 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        second transient at the run's temperature
      - offset_before_mv, offset_after_mv, offset_supply_mv, code, step_mv,
        vcm_pin_ua, trim_in_range
-     - 41 s
+     - 111 s
 
-Times are wall seconds of each run at tt inside the ``.ci/run`` of commit 12d9332,
-with eight runs sharing eight cores and one ngspice thread each (noise at 85 C, trim
-on its first mismatch sample at 27 C). The residue bench came later, and its time
-is from a run of its own on one core. That ``.ci/run`` took 34 minutes (166 CPU
-minutes), with the three configurations one after the other on every core: setup
-and tests 1.3 minutes, core 1.2, crossings 7.8 and tubahold 24, of which the planted
-fault's run took 6.
+Times are wall seconds of each run at tt inside the ``.ci/run`` of commit 70828ef,
+with the three configurations side by side, eight to eleven runs sharing eight
+cores and one ngspice thread each (noise at 85 C, trim on its first mismatch sample
+at 27 C). A run's time moves with the load: the fft bench's first mismatch sample at
+tt took 358 s in the same run. That ``.ci/run`` took 29 minutes (199 CPU minutes):
+setup and tests 1.2 minutes, then tubahold 28 (its rows 22, its two planted faults 6),
+with crossings (12 minutes on two cores) and core (7 minutes on one) beside it.
+
+The ``.ci/run`` of 12d9332, with the configurations one after the other on every
+core, took 34 minutes (166 CPU minutes) before the model, residue and crossing noise
+benches were added and the trim bench moved to the extracted core.
 
 Until then the trim, step and power benches ran with steps of at most 0.1 ns and
 the clocks bench with steps of at most 5 ps. The ``.ci/run`` of 25a087c, the last

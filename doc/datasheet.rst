@@ -186,25 +186,25 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - state
    * - ``function_typical``
      - >= 50
-     - 93.64
-     - 93.64
-     - 93.64
+     - 92.44
+     - 92.44
+     - 92.44
      - dB
      - extracted core
      - met
    * - ``function``
      - >= 50
-     - 85.14
-     - 93.64
-     - 93.64
+     - 85.38
+     - 92.44
+     - 92.44
      - dB
      - extracted core
      - met
    * - ``sfdr``
      - >= 64
-     - 85.39
-     - 95.17
-     - 96.61
+     - 85.63
+     - 94.3
+     - 94.3
      - dB
      - extracted core
      - met
@@ -218,9 +218,9 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``settling``
      - <= 0.8
-     - 0
-     - 0
-     - 0.0898
+     - 0.0001
+     - 0.0002
+     - 0.1542
      - mV
      - extracted core
      - met
@@ -234,19 +234,19 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``offset_trimmed``
      - <= 1
-     - 0.0183
-     - 0.2805
-     - 0.3442
+     - 0.0146
+     - 0.2949
+     - 0.3738
      - mV
-     - schematic
+     - extracted core
      - met
    * - ``offset_untrimmed`` (stretch)
      - reported
-     - 0.1229
-     - 1.421
-     - 1.429
+     - 0.1779
+     - 3.063
+     - 3.095
      - mV
-     - schematic
+     - extracted core
      - stretch
    * - ``phase_margin_hold``
      - >= 55
@@ -266,28 +266,28 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``power``
      - <= 4.5
-     - 1.937
-     - 1.937
-     - 1.937
+     - 1.939
+     - 1.939
+     - 1.939
      - mW
      - extracted core
      - met
    * - ``sndr_model``
      - >= 60
-     -
-     -
-     -
+     - 70.78
+     - 71.54
+     - 72.05
      - dB
      - model
-     - open
+     - met
    * - ``model_agreement``
      - <= 3
-     -
-     -
-     -
+     - 0.257
+     - 0.635
+     - 0.874
      - dB
      - model
-     - open
+     - met
    * - ``startup``
      - >= 10
      - 12.28
@@ -306,27 +306,27 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``clock_gap``
      - >= 500
-     - 717.9
-     - 848.7
-     - 1117
+     - 843.4
+     - 1027
+     - 1324
      - ps
      - extracted core
      - met
    * - ``sfdr_typical_stretch`` (stretch)
      - >= 70
-     - 95.17
-     - 95.17
-     - 95.17
+     - 94.3
+     - 94.3
+     - 94.3
      - dB
      - extracted core
      - stretch
    * - ``offset_over_temperature_stretch`` (stretch)
      - <= 2
-     - 0.031
-     - 0.3398
-     - 0.3398
+     - 0.0001
+     - 0.3607
+     - 0.3607
      - mV
-     - schematic
+     - extracted core
      - stretch
    * - ``flip_switch_ron``
      - <= 300
@@ -338,9 +338,9 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``hold_valid``
      - >= 1
-     - 1.677
-     - 1.894
-     - 2.465
+     - 1.928
+     - 2.204
+     - 2.863
      - ns
      - extracted core
      - met
@@ -354,9 +354,9 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``sfdr_mismatch``
      - >= 64
-     - 93.99
-     - 93.99
-     - 97.36
+     - 93.01
+     - 93.01
+     - 97.86
      - dB
      - extracted core
      - met
@@ -378,11 +378,11 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``offset_supply``
      - <= 1
-     - 0.0145
-     - 0.3112
-     - 0.3112
+     - 0.0586
+     - 0.3158
+     - 0.3158
      - mV
-     - schematic
+     - extracted core
      - met
    * - ``startup_slow_ramp``
      - >= 10
@@ -392,6 +392,22 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - uA
      - schematic
      - met
+   * - ``residue_phase_margin``
+     - >= 55
+     - 84.88
+     - 85.05
+     - 85.17
+     - deg
+     - extracted core
+     - met
+   * - ``residue_settling``
+     - <= 0.8
+     - 0.0233
+     - 1.159
+     - 23.34
+     - mV
+     - extracted core
+     - open
 
 Rows of ``signoff/crossings.toml`` at ss_hot_rlow, ff_cold:
 
@@ -409,17 +425,17 @@ Rows of ``signoff/crossings.toml`` at ss_hot_rlow, ff_cold:
      - state
    * - ``function_crossing``
      - >= 50
-     - 82.75
+     - 82.35
      -
-     - 98.59
+     - 99.68
      - dB
      - extracted core
      - met
    * - ``sfdr_crossing``
      - >= 64
-     - 84.05
+     - 83.7
      -
-     - 99.62
+     - 100.8
      - dB
      - extracted core
      - met
@@ -441,17 +457,17 @@ Rows of ``signoff/crossings.toml`` at ss_hot_rlow, ff_cold:
      - met
    * - ``hold_valid_crossing``
      - >= 1
-     - 1.476
+     - 1.742
      -
-     - 2.142
+     - 2.542
      - ns
      - extracted core
      - met
    * - ``clock_gap_crossing``
      - >= 500
-     - 647.5
+     - 771.3
      -
-     - 1117
+     - 1491
      - ps
      - extracted core
      - met
@@ -459,9 +475,17 @@ Rows of ``signoff/crossings.toml`` at ss_hot_rlow, ff_cold:
      - >= 150 and <= 300
      - 181.8
      -
-     - 192.8
+     - 192.7
      - ps
      - extracted core
+     - met
+   * - ``noise_crossing``
+     - <= 170
+     - 160.3
+     -
+     - 162.8
+     - uV
+     - schematic
      - met
 
 Rows of ``signoff/core.toml`` at tt, ss_cold, ff_hot:
@@ -489,9 +513,9 @@ Rows of ``signoff/core.toml`` at tt, ss_cold, ff_hot:
 
 The tables come from:
 
-- the tubahold run on commit 12d9332, report of 2026-12-25 14:30 UTC
-- the crossings run on commit 12d9332, report of 2026-12-25 14:06 UTC
-- the core run on commit 12d9332, report of 2026-12-25 13:58 UTC
+- the tubahold run on commit 70828ef, report of 2026-12-25 17:55 UTC
+- the crossings run on commit 70828ef, report of 2026-12-25 17:38 UTC
+- the core run on commit 70828ef, report of 2026-12-25 17:32 UTC
 
 Each row is judged as its configuration states:
 
@@ -573,6 +597,12 @@ Each row is judged as its configuration states:
 ``startup_slow_ramp``
    constant-gm reference current 1 ms after a 10 ms supply ramp; the start-up must work at DC
 
+``residue_phase_margin``
+   hold loop of the extracted core with a second 2.5 pF capacitor per side on the top plates, beta near 0.45 as in the later 1.5-bit residue stage; Tian probe at the bottom plates
+
+``residue_settling``
+   same loop, differential output 45 ns after the 1.5-bit stage's worst residue step (0.8 V differential from the reset output), against its value 400 ns after the step
+
 ``function_crossing``
    whole circuit, 64 held samples, 1.6 Vppd on bin 31
 
@@ -589,10 +619,13 @@ Each row is judged as its configuration states:
    the held differential output stays within 0.1 mV of its value, read 0.2 ns before clk rises, this long after clk rises
 
 ``clock_gap_crossing``
-   smallest non-overlap between p1 or p1a and p2, both ways, at the switch gates; ff at -40 C is faster than ff_hot for this clock generator
+   smallest non-overlap between p1 or p1a and p2, both ways, at the switch gates, the input switches' at their boosted gates; ff at -40 C is faster than ff_hot for this clock generator
 
 ``p1a_advance_crossing``
    p1a falls this long before p1
+
+``noise_crossing``
+   input-referred rms, differential: sampled kT/C plus hold-phase OTA noise, an estimate from .noise; hot devices with a low resistor give the largest noise
 
 ``core_gbw``
    OTA of the drawn core in its hold loop on its own bias cell, into the sizer's load
@@ -611,17 +644,21 @@ them.
 
 .. generated curves begin
 
-``spectrum_tt.png`` is not drawn from the tubahold run on commit 12d9332, report of 2026-12-25 14:30 UTC: spec/model/tt/transistor_64.txt is missing (the model bench writes it).
+.. figure:: spectrum_tt.png
 
-``settling.png`` is not drawn from the tubahold run on commit 12d9332, report of 2026-12-25 14:30 UTC: spec/step/ss_cold/step.txt is missing (the step bench writes it).
+   Spectra at tt. Above, 64 held samples of the transistor circuit read where the window opens, with the model's 64 points without noise. Below, the model's 4096 points on bin 2003 with noise. From the tubahold run on commit 70828ef, report of 2026-12-25 17:55 UTC.
+
+.. figure:: settling.png
+
+   Settling of the held differential output after a 1.6 V step at ss_cold, the worst corner of row settling, against its value 390 ns into the hold. From the tubahold run on commit 70828ef, report of 2026-12-25 17:55 UTC.
 
 .. figure:: trim.png
 
-   Held offset against trim code at 1.80 V in the trim bench at tt temp=27 sample 1, the line through the chosen code at the step the bench measured. From the tubahold run on commit 12d9332, report of 2026-12-25 14:30 UTC.
+   Held offset against trim code at 1.80 V in the trim bench at tt temp=27 sample 1, the line through the chosen code at the step the bench measured. From the tubahold run on commit 70828ef, report of 2026-12-25 17:55 UTC.
 
 .. figure:: core_layout.png
 
-   The drawn core (OTA, CMFB and sampling capacitors), from the GDS that the runs judged. From the tubahold run on commit 12d9332, report of 2026-12-25 14:30 UTC.
+   The drawn core (OTA, CMFB and sampling capacitors), from the GDS that the runs judged. From the tubahold run on commit 70828ef, report of 2026-12-25 17:55 UTC.
 
 .. generated curves end
 
@@ -694,16 +731,14 @@ file by ``make datasheet``.
 
    * - item
      - why it is open
-   * - ``tubahold:spec:sndr_model``
-     - the error-and-noise model is not written, so the model bench does not exist
-   * - ``tubahold:spec:model_agreement``
-     - the error-and-noise model is not written, so the model bench does not exist
-   * - ``model``
-     - tubahold/model.py and its command bench (static staircase, switch Ron, OTA step, trim and noise terms, 4096-point spectra on bin 2003) are not written
-   * - ``fault_model``
-     - the second circuit fault, which must move a figure of the model, waits for the model
-   * - ``beta_045``
-     - stability and settling at beta 0.45 for the later residue stage are not run
+   * - ``tubahold:spec:residue_settling``
+     - at beta 0.46 the OTA slews after the worst residue step and then settles with a loop bandwidth of 18 to 25 MHz, so 45 ns after the step the residue bench reads 1.16 mV at tt, 5.92 mV at ss_hot and 23.3 mV at ss_cold against 0.8 mV; ff_hot reads 0.023 mV
+   * - ``review:noise_bench``
+     - the noise bench holds the sampling switch at its DC operating point, its gate 0.72 to 0.89 V above the input at 85 C against about 1.4 V when boosted; with the gate forced to its boosted level a run of the review read the sampled term 3.6 uV higher, and flicker noise below the plan's 10 kHz lower bound adds about 16 uV; with both, the review's estimate at ss, 85 C, 1.71 V with R and C low is 166.5 uV against 170 uV
+   * - ``review:model_trim``
+     - the model's trim term runs the tester's search, with noisy reads, on the offset of its corner's staircase, which has no mismatch; it gives no trim yield over parts, which only the trim rows over eight mismatch samples show
+   * - ``review:model_transistor_run``
+     - the model bench's transistor run places the core's cells from the schematic, so model_agreement holds the model against the schematic; in the clean-clone CI run of 875b5bc the extracted core read 0.4 to 2.6 dB lower SFDR than that run, and the model's SFDR lay 0.7 to 1.7 dB from the extracted figure; on the extraction the model bench would take about three times its CPU, eight times a CI run
 
 .. generated pending end
 

@@ -495,9 +495,8 @@ fault) and the fft deck is much slower on the extraction: 168 s at tt on the
 schematic on an idle machine, against 452 s on the extraction in the CI run of
 12d9332 with eight runs sharing the cores.
 
-Each corner's run at the time of writing (``signoff sim signoff/tubahold.toml model
---corner C --samples 0`` on 2026-12-25; ss_hot and ff_hot on commit 36d1f36, whose
-noise runs at those corners are at 85 C as on e33675c; tt and ss_cold on e33675c):
+The clean-clone ``.ci/run`` of 70828ef read at each corner (transistor SFDR the worse
+of the two reads):
 
 .. list-table::
    :header-rows: 1
@@ -510,40 +509,43 @@ noise runs at those corners are at 85 C as on e33675c; tt and ss_cold on e33675c
      - HD3 by term: tracking, OTA curve, settling, rest (dBc)
    * - tt
      - 71.54
-     - 96.85
-     - 96.37
-     - 0.48
-     - -118.0, -94.2, -168.4, -105.7
+     - 96.33
+     - 96.97
+     - 0.64
+     - -118.0, -94.2, -164.4, -107.3
    * - ss_cold
-     - 72.06
-     - 97.99
-     - 99.21
-     - 1.22
-     - -121.9, -96.3, -104.1, -101.1
+     - 72.05
+     - 95.32
+     - 94.45
+     - 0.87
+     - -121.9, -96.3, -100.8, -102.9
    * - ss_hot
-     - 72.03
-     - 91.70
-     - 91.40
-     - 0.30
-     - -115.2, -88.9, -123.8, -99.5
+     - 72.02
+     - 91.39
+     - 91.65
+     - 0.26
+     - -115.2, -88.9, -119.4, -99.9
    * - ff_hot
      - 70.78
-     - 86.36
-     - 86.34
-     - 0.02
-     - -116.3, -81.7, -224.4, -89.3
+     - 86.14
+     - 86.48
+     - 0.34
+     - -116.3, -81.7, -220.3, -89.6
 
 The SNDR is set by noise at every corner. The spurs stay far inside the amplitudes
 that the plan budgeted for HD3 (switch -78, OTA -78, charge injection -76 dBc).
 
-Two runs on copies of the design tried the model against larger errors at tt. With
+Two runs on copies of commit 36d1f36, before the p2 change and with the staircase
+still climbing, tried the model against larger errors at tt. With
 the PMOS cascode-bias diode at ten times its length, the transistors read 71.58 dB
 SFDR and the model 71.49 dB (ss_hot: 62.82 and 62.72 dB). With every sampling
 capacitor unit at a tenth of its side, the model read 48.3 dB SNDR from 2.1 mV of
 sampled noise, and the SFDRs agreed within 0.05 dB. The second, on the eight active
-units only (the dummies carry no signal), is the planted fault on sndr_model. The first was not kept as a fault: at ss_cold it moves the hold
-configuration's operating point 335 mV off vcm, so the noise bench refuses it and
-the model bench stops, which is no catch.
+units only (the dummies carry no signal), is the planted fault on sndr_model; the
+``.ci/run`` of 70828ef caught it at all four corners, at 45.1 to 48.4 dB. The
+first was not kept as a fault: at ss_cold it moves the hold configuration's
+operating point 335 mV off vcm, so the noise bench refuses it and the model bench
+stops, which is no catch.
 
 The model assumes that tracking has settled before each sampling instant (tau well
 under the 50 ns of p1) and that the noise is white from one sample to the next.

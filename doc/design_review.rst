@@ -220,8 +220,8 @@ Findings on the finished design
 The finished design (the drawn core, the model and the residue bench, commit
 c793bef) was read once more as at a design review, by a reviewer who hunted for
 five serious faults and worked each case with single-corner runs on a copy. The
-state column refers to the commit that answers the review (15ef81f) and to the
-runs named there.
+state column refers to the commits that answer the review (15ef81f to 70828ef) and
+to the runs named there.
 
 .. list-table::
    :header-rows: 1
@@ -238,11 +238,12 @@ runs named there.
        still on about 300 ps into the hold and drew up to 1.1 pC a sample from the
        input pin. The clocks bench timed the gap at the p1 pin only.
      - misses a row (clock_gap)
-     - the first two stages of the p2 delay chain at L = 1.3 um instead of 0.5 um,
-       so p2 waits for the boosted gates
-     - clocks bench reads the gap at the boosted gates too (gap_input_p2_ps);
-       smallest gap 680 ps at ss_cold and 699 ps at ff, -40 C (``signoff sim`` at
-       the four corners and two crossings); rows clock_gap and clock_gap_crossing
+     - the rise of p2 waits for the boosted gates: the pull-down of the first stage
+       of the p2 delay chain and the pull-up of the second at L = 1.7 um (a chain
+       slow on both edges delayed the reset and cost 5 dB of SFDR at ss_cold)
+     - clocks bench reads the gap at the boosted gates too (gap_input_p2_ps); rows
+       clock_gap and clock_gap_crossing; 843 ps at ss_cold and 771 ps at ff, -40 C
+       (``signoff sim``)
    * - G2
      - The noise figure has about 3.5 uV of margin, not 9.7 uV: ss, 85 C, 1.71 V
        with R and C low reads 162.8 uV, the noise bench's sampling switch sits at

@@ -58,7 +58,7 @@ closes, and reports the worse.
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit 12d9332, which ran
+The tables come from `.ci/run` on a clean clone of commit 70828ef, which ran
 `signoff run` on the three configurations; `python -m tubahold.datasheet --markdown`
 wrote them from each run's `spec/values.csv`. The datasheet gives the same runs as
 minimum, typical and maximum, written by `make datasheet`. Each cell is the worst
@@ -67,56 +67,60 @@ in. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, R and C high), ss_hot
 (1.71 V, 85 C, R and C high), ff_hot (1.89 V, 85 C, R and C low). Noise runs at 85 C
 at every corner, and the trim rows at 27 C over eight mismatch samples.
 
-The fft, step, power, clocks and ota rows and phase_margin_hold come from the
-extracted core with the other blocks as schematics and estimated wire loads between
-the cells. The noise row, phase_margin_cmfb and the trim rows place the core's cells
-from the schematic, and startup, switch_stress and flip_switch_ron do not include
-the core. No figure comes from the model, and the model rows have no bench yet. An
-empty cell was not measured there. The settling error of 0 at tt and ff_hot means
-that the held output read exactly the same 45 ns into the hold and at 390 ns.
+The fft, step, power, clocks, ota, residue and trim rows and phase_margin_hold come
+from the extracted core with the other blocks as schematics and estimated wire loads
+between the cells. The noise row and phase_margin_cmfb place the core's cells from
+the schematic, and startup, switch_stress and flip_switch_ron do not include the
+core. sndr_model and model_agreement come from the error-and-noise model, fitted to
+block runs on the schematic at each corner. An empty cell was not measured there.
+residue_settling is not met and stands in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| function_typical | >= 50 | dB | 93.64 |  |  |  |
-| function | >= 50 | dB | 93.64 | 92.08 | 89.95 | 85.14 |
-| sfdr | >= 64 | dB | 95.17 | 96.61 | 91.04 | 85.39 |
+| function_typical | >= 50 | dB | 92.44 |  |  |  |
+| function | >= 50 | dB | 92.44 | 89.43 | 90.06 | 85.38 |
+| sfdr | >= 64 | dB | 94.3 | 91.51 | 90.48 | 85.63 |
 | cmfb_settling | <= 1 | us | 0.3998 | 0.3998 | 0.3998 | 0.3998 |
-| settling | <= 0.8 | mV | 0 | 0.0898 | 0.0202 | 0 |
+| settling | <= 0.8 | mV | 0.0002 | 0.1542 | 0.0287 | 0.0001 |
 | noise | <= 170 | uV | 148.9 | 140.2 | 140.2 | 160.3 |
-| offset_trimmed | <= 1 | mV | 0.2805 | 0.3442 |  | 0.2659 |
-| offset_untrimmed (stretch) | reported | mV | 1.421 | 1.425 |  | 1.429 |
+| offset_trimmed | <= 1 | mV | 0.2949 | 0.3738 |  | 0.2297 |
+| offset_untrimmed (stretch) | reported | mV | 3.063 | 3.062 |  | 3.095 |
 | phase_margin_hold | >= 55 | deg | 79.36 | 79.85 | 80.27 | 79.07 |
 | phase_margin_cmfb | >= 55 | deg | 76.61 | 73.44 | 75.09 | 78.04 |
-| power | <= 4.5 | mW | 1.937 |  |  |  |
-| sndr_model | >= 60 | dB |  |  |  |  |
-| model_agreement | <= 3 | dB |  |  |  |  |
+| power | <= 4.5 | mW | 1.939 |  |  |  |
+| sndr_model | >= 60 | dB | 71.54 | 72.05 | 72.02 | 70.78 |
+| model_agreement | <= 3 | dB | 0.635 | 0.874 | 0.257 | 0.343 |
 | startup | >= 10 | uA | 20.05 | 12.28 | 18.84 | 32.86 |
 | switch_stress | <= 1 |  | 0.979 | 0.9778 | 0.9845 | 0.9656 |
-| clock_gap | >= 500 | ps | 848.7 | 1063 | 1117 | 717.9 |
-| sfdr_typical_stretch (stretch) | >= 70 | dB | 95.17 |  |  |  |
-| offset_over_temperature_stretch (stretch) | <= 2 | mV | 0.3398 |  |  |  |
+| clock_gap | >= 500 | ps | 1027 | 843.4 | 1324 | 985.3 |
+| sfdr_typical_stretch (stretch) | >= 70 | dB | 94.3 |  |  |  |
+| offset_over_temperature_stretch (stretch) | <= 2 | mV | 0.3607 |  |  |  |
 | flip_switch_ron | <= 300 | ohm | 66.55 | 155.9 | 135.1 | 50.64 |
-| hold_valid | >= 1 | ns | 1.894 | 2.24 | 2.465 | 1.677 |
+| hold_valid | >= 1 | ns | 2.204 | 2.658 | 2.863 | 1.928 |
 | cmfb_settling_margin | <= 0.7 | us | 0.3998 | 0.3998 | 0.3998 | 0.3998 |
-| sfdr_mismatch | >= 64 | dB | 93.99 |  |  |  |
+| sfdr_mismatch | >= 64 | dB | 93.01 |  |  |  |
 | p1a_advance | >= 150 and <= 300 | ps | 220.7 | 226.9 | 254 | 204.4 |
 | gbw | >= 120 | MHz | 169 | 129.4 | 145.5 | 225.1 |
-| offset_supply | <= 1 | mV | 0.3112 |  |  |  |
+| offset_supply | <= 1 | mV | 0.3158 |  |  |  |
 | startup_slow_ramp | >= 10 | uA | 20.05 | 12.45 | 18.84 | 32.86 |
+| residue_phase_margin | >= 55 | deg | 85.05 | 84.93 | 85.17 | 84.88 |
+| residue_settling | <= 0.8 | mV | 1.159 | 23.34 | 5.915 | 0.0233 |
 
-The crossings of the specification's ranges that are kept as rows, also on the
-extracted core (ss_hot_rlow is ss, 1.71 V, 85 C with R and C low; ff_cold is ff,
-1.89 V, -40 C with R and C low):
+The crossings of the specification's ranges that are kept as rows, on the extracted
+core but for noise_crossing, which places the core's cells from the schematic
+(ss_hot_rlow is ss, 1.71 V, 85 C with R and C low; ff_cold is ff, 1.89 V, -40 C with
+R and C low; noise runs at 85 C at both):
 
 | row | limit | unit | ss_hot_rlow | ff_cold |
 |---|---|---|---|---|
-| function_crossing | >= 50 | dB | 82.75 | 98.59 |
-| sfdr_crossing | >= 64 | dB | 84.05 | 99.62 |
+| function_crossing | >= 50 | dB | 82.35 | 99.68 |
+| sfdr_crossing | >= 64 | dB | 83.7 | 100.8 |
 | cmfb_settling_crossing | <= 1 | us | 0.3998 | 0.3998 |
 | cmfb_settling_margin_crossing | <= 0.7 | us | 0.3998 | 0.3998 |
-| hold_valid_crossing | >= 1 | ns | 2.142 | 1.476 |
-| clock_gap_crossing | >= 500 | ps | 1117 | 647.5 |
-| p1a_advance_crossing | >= 150 and <= 300 | ps | 192.8 | 181.8 |
+| hold_valid_crossing | >= 1 | ns | 2.542 | 1.742 |
+| clock_gap_crossing | >= 500 | ps | 1491 | 771.3 |
+| p1a_advance_crossing | >= 150 and <= 300 | ps | 192.7 | 181.8 |
+| noise_crossing | <= 170 | uV | 162.8 | 160.3 |
 
 The drawn core alone (signoff/core.toml: DRC, LVS, extraction, and the OTA bench on
 the extracted core; 52,756 um2):
@@ -135,13 +139,14 @@ The held outputs and the 64-point spectrum of the fft bench at tt from the same 
 | view | state |
 |---|---|
 | schematic, every block | transistors and kit passives only; OTA widths from the sizer |
-| schematic simulation | noise bench and the CMFB half of the loop bench, which place the core's cells from the schematic; trim bench |
+| schematic simulation | noise bench, the CMFB half of the loop bench and the model bench, which place the core's cells from the schematic |
 | layout of the core | drawn by `layout/core.py` (OTA, CMFB, sampling capacitors), 52,756 um2 |
 | DRC, LVS of the core | clean in KLayout and Magic, netgen match |
-| extraction, extracted simulation | capacitance extraction of the core; fft, step, power, clocks, ota and the hold loop run on it at every corner, fft and clocks at two crossings |
+| extraction, extracted simulation | capacitance extraction of the core; fft, step, power, clocks, ota, residue, trim and the hold loop run on it at every corner, fft and clocks at two crossings |
 | layout of the other blocks | not drawn (switches, bootstrapped switches, clock generator, bias, trim DAC) |
 | gm/ID tables and sizer | `make tables`, `python -m tubahold.size`, checked in CI |
-| error-and-noise model | `tubahold/model.py`, fitted at each corner by the model bench to block runs on the schematic |
+| error-and-noise model | `tubahold/model.py`, fitted at each corner by the model bench to block runs on the schematic; rows sndr_model and model_agreement met |
+| datasheet | `doc/datasheet.rst`, tables and curves written by `make datasheet` from the clean-clone run of 70828ef |
 
 Rows and parts that are not met or not built are listed in `signoff/pending`, each
 with its reason. CI prints that list.
