@@ -150,7 +150,8 @@ Results
 -------
 
 Each row gives the least value, the typical value and the greatest value that the
-sign-off run measured over its corners, mismatch samples and temperatures. The
+sign-off run measured over its corners, mismatch samples and temperatures. The runs
+named under the tables are those of a ``.ci/run`` on a clean clone. The
 typical value is the worst one at tt. A row with mismatch samples at tt, such as the
 offset rows, therefore gives the worst of its samples there. The netlist column
 says where each figure comes from:
