@@ -158,9 +158,10 @@ hold loop place ``core``, which signoff/tubahold.toml takes from the extraction 
 the drawn core. The noise bench, the loop bench's CMFB loop and the model bench
 place the core's cells from the schematic, with the first cut's wire-load estimates
 for the core's own wiring. The extraction has 393 devices against 124 in the
-schematic, because each wide device is drawn as fingers of up to 20 um. A
-whole-macro transient takes about 1.7 times as long on it at tt (trim: 70 s
-against 41 s on one sample) and up to three times as long under a full CI load.
+schematic, because each wide device is drawn as fingers of up to 20 um. The fft
+deck at tt ran 168 s on the schematic alone on an idle machine, and 525 s on the
+extraction inside the ``.ci/run`` of 70828ef with eight to eleven runs sharing the
+cores; the two times mix the netlist with the load.
 
 The loop, residue and noise benches print no figure unless both outputs sit within
 10 mV of vcm and both top plates within 10 mV of vcmi at the operating point, and
