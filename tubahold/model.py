@@ -5,7 +5,7 @@ A held sample is
     y[n] = S(xs[n]) + g * (ns[n] + nh[n]) + step * (code - 16)
 
 where xs[n] is the differential charge sampled through the bootstrapped switches, S is the static transfer of the
-whole transistor S/H read on a slow staircase, g its slope, ns and nh the sampled kT/C and hold-phase OTA noise
+whole transistor S/H read on a staircase of DC levels, g its slope, ns and nh the sampled kT/C and hold-phase OTA noise
 (input-referred, seeded), and the last term the trim. S already holds the finite gain, the OTA's static curve, charge
 injection and the settling and slew over the real hold time, because the held output is reset in every sampling
 phase. For the spur breakdown S is split into the OTA curve (from the OTA's gain at mid swing and at full swing),
@@ -20,7 +20,6 @@ import numpy as np
 
 from tubahold import spectrum, trim
 
-BOLTZMANN = 1.380649e-23
 FS = 10e6
 AMPLITUDE = 0.8  # differential peak of 1.6 Vppd
 VCM = 0.85
@@ -201,8 +200,7 @@ def record(params, n, signal_bin, terms=TERMS, seed=1, amplitude=AMPLITUDE, fs=F
         return amplitude * np.sin(omega * t + phase)
 
     # SAMPLED CHARGE
-    ideal = wave(times)
-    sampled = ideal
+    sampled = wave(times)
     if "tracking" in terms:
         positive = params.tracking.sampled(lambda t: VCM + wave(t) / 2, times)
         negative = params.tracking.sampled(lambda t: VCM - wave(t) / 2, times)
@@ -248,8 +246,3 @@ def spur_dbc(result, harmonic):
         if spur.bin == target:
             return spur.dbc
     return -math.inf
-
-
-def ktc_noise(capacitance, beta, temperature_c):
-    """Sampled kT/C of both sides, input-referred, 2kT/(beta Cs)."""
-    return math.sqrt(2 * BOLTZMANN * (temperature_c + 273.15) / (beta * capacitance))

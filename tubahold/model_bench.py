@@ -316,7 +316,7 @@ def main():
     print(f"cs_pf = {capacitance * 1e12:.4f}")
     print(f"sampled_uv = {params.sampled_noise * 1e6:.3f}")
     print(f"hold_uv = {params.hold_noise * 1e6:.3f}")
-    print(f"ktc_uv = {model.ktc_noise(capacitance, beta, NOISE_TEMP) * 1e6:.3f}")
+    print(f"ktc_uv = {need(noise, 'sampled_ktc_uv', 'noise'):.3f}")
 
     # SPUR BREAKDOWN BY TERM
     print(f"spur breakdown, {LONG_RECORD} points on bin {LONG_BIN}, each term alone over the staircase's line")
