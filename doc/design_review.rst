@@ -65,12 +65,15 @@ Findings on the plan
      - SFDR contributions added as powers instead of amplitudes.
      - misses a row
      - HD3 budgeted as amplitudes: switch -78, OTA -78, injection -76 dBc
-     - model's per-term spur breakdown (model not built); row sfdr
+     - model's per-term spur breakdown: HD3 of tracking -115 to -122, OTA curve
+       -82 to -96, rest (mostly injection) -90 to -107 dBc over the four corners;
+       row sfdr, met, lowest 85.6 dB at ff_hot (``.ci/run`` of 70828ef)
    * - R7
      - Model cannot agree within 3 dB without a charge-injection term.
      - misses a row
      - static transfer from a staircase through the whole transistor S/H
-     - row model_agreement (model not built, pending)
+     - row model_agreement, met at every corner, 0.26 to 0.87 dB (``.ci/run`` of
+       70828ef)
    * - R8
      - Noise budget used the wrong kT/C term and an unreachable noise factor.
      - misses a row
