@@ -595,3 +595,63 @@ effect. With the rise of p2 alone held back by L = 1.3 um stages, the staircase 
 2.9 dB more HD3 than the transistors' sine at ss_cold. The staircase now visits
 each level right after its mirror level, and the model agreed within 0.87 dB at
 ss_cold and 0.64 dB at tt (``signoff sim`` of the model bench on 2026-12-25).
+
+Changes for the application
+---------------------------
+
+The macro sits beside a SerDes whose supply noise reaches vdd, and the monitor ADC
+will build its 1.5-bit residue stage around the same OTA. The review of the finished
+design (findings H1 to H4) showed that neither case was designed for. The plan
+changes as below, in the terms of the architecture's blocks, ports and budgets. No
+port changes.
+
+Clock generator
+  The falling edge of p1a sets the sampling instant. It now leaves clk through the
+  input buffer and a few fast gates only, with no poly RC and no long-L stage on its
+  way, because every picosecond of delay on vdd moves the sampling instant with the
+  supply. p1 falls after p1a by the advance (150 to 300 ps), from p1a's own path, so
+  the advance no longer needs an RC tap. The delay that the hold window needs (the
+  held output within 0.1 mV from 0.2 ns before clk rises until at least 1 ns after)
+  stays only on the fall of p2 and, through the non-overlap latch, on the rise of p1
+  and p1a, which close the output short and the top plates again. The 500 ps
+  non-overlap is still read at the input switches' boosted gates. Budget: the
+  sampling edge's delay from clk moves by at most 0.5 ps per mV of vdd at every
+  corner, which puts the timing sidebands of a 40 mVpp tone near -76 dBc at full
+  scale against 2.56 ps/mV and -63.7 dBc as landed at ss_cold.
+
+Benches for the supply
+  The clocks bench steps vdd by 20 mV inside its transient and prints the sampling
+  edge's delay change in ps per mV (project row, at most 0.5 at every corner). A new
+  ripple bench is the fft bench with a 40 mVpp tone on vdd at 781.25 kHz (bin 5),
+  centred so that vdd stays inside 1.71 to 1.89 V (1.73 V at the ss corners, 1.87 V
+  at ff_hot), on the extracted core (project row, SFDR at least 64 dB at every
+  corner). Its spur table names the tone's own bin and its sidebands on the signal
+  (bins 26 and 28 of 64).
+
+OTA and hold load
+  The 2 pF hold load (one cap_mim_m3_1 per output) leaves the ota cell and the drawn
+  core and becomes a cell of the sample-and-hold's own netlist, so a stage built
+  around the same OTA carries only its own loads. The residue bench then loads the
+  core's OTA as the 1.5-bit stage will: two 2.5 pF capacitors per side, the next
+  stage's 1 pF, the CMFB, and no hold load. residue_settling (0.8 mV 45 ns after the
+  worst residue step) must be met at every corner on the extracted core, and
+  residue_phase_margin kept. The cure for the slewing at ss_cold (current, a bias
+  whose current holds up cold, or smaller CMFB capacitors) is chosen from the gm/ID
+  tables and the sizer. Power stays at most 4.5 mW at tt.
+
+Noise
+  The noise bench holds the sampling switch's gate at its boosted level and
+  integrates from the lower bound that the monitor's averaging sets, stated in the
+  README. A project row noise_margin holds the corrected figure to 150 uV at every
+  corner and at ss, 85 C, 1.71 V with R and C low. The levers are the ratio
+  (gm_s + gm_l)/gm1 of the folding sinks and loads to the input pair, within the
+  headroom at that crossing, and the size of the hold load.
+
+Trim and model
+  The trim bench searches at 1.80 V at every process corner and then reads the same
+  code at the corner's supply ends, as the tester and the datasheet do; offset_supply
+  runs at tt, ss_cold and ff_hot over the eight mismatch samples. model_agreement
+  compares the model and the transistor circuit at the same read. The model gains
+  the sampling instant's supply sensitivity, read from the clocks bench at the
+  corner, as a timing term, and the model bench prints its prediction for the ripple
+  bench's tone beside the transistor figure.
