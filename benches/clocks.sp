@@ -3,7 +3,10 @@ tuba-hold clock phases at the switch gates of the whole macro
 .include cells/tuba_hold.spice
 
 * SUPPLIES
-vsupply vdd 0 {vdd}
+* vdd steps by 20 mV at 300 ns, towards the middle of its range, so the sampling
+* edge of the fourth period can be compared with that of the third.
+.param supply_step = {ternary_fcn(vdd > 1.8, -0.02, 0.02)}
+vsupply vdd 0 pwl(0 {vdd} 300n {vdd} 300.2n {vdd + supply_step})
 vground vss 0 0
 
 * REFERENCES
@@ -43,7 +46,7 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * ANALYSIS
 * Steps of at most 10 ps read every edge within 1 ps of a 5 ps run at tt, in
 * 0.6 of its time.
-.tran 5p 230n 0 10p
+.tran 5p 380n 0 10p
 .save v(vdd) v(clk) v(xdut.p1) v(xdut.p1b) v(xdut.p1a) v(xdut.p1ab) v(xdut.p2) v(xdut.p2b) i(vsupply)
 .save v(inp) v(inn) v(xdut.xinp.gate) v(xdut.xinn.gate)
 
@@ -68,6 +71,15 @@ meas tran t_p1r when v(xdut.p1)=$&half rise=1 td=200n
 meas tran t_p1br when v(xdut.p1b)=$&half fall=1 td=200n
 meas tran t_p1ar when v(xdut.p1a)=$&half rise=1 td=200n
 meas tran t_p1abr when v(xdut.p1ab)=$&half fall=1 td=200n
+
+* SAMPLING EDGE AGAINST THE SUPPLY
+* clk falls at 260.1 ns and 360.1 ns from a source that does not follow vdd.
+meas tran t_p1af_before when v(xdut.p1a)=$&half fall=1 td=250n
+meas tran t_p1af_after when v(xdut.p1a)=$&half fall=1 td=350n
+meas tran t_p1f_before when v(xdut.p1)=$&half fall=1 td=250n
+meas tran t_p1f_after when v(xdut.p1)=$&half fall=1 td=350n
+meas tran supply_before find v(vdd) at=250n
+meas tran supply_after find v(vdd) at=350n
 
 * INPUT SWITCHES AT THEIR BOOSTED GATES
 * The main device counts as off once its gate is within 0.4 V of the input, below
@@ -134,10 +146,19 @@ let skew_p2_fall = (t_p2bf - t_p2f)*1e12
 let p2_width = (t_p2f - t_p2r)*1e9
 let p2_delay = (t_p2f - t_clkr)*1e9
 let slope = slope_max*1e12
+let supply_mv = (supply_after - supply_before)*1e3
+let edge_signed = (t_p1af_after - t_p1af_before - 100n)*1e12/supply_mv
+let edge = abs(edge_signed)
+let p1_edge_signed = (t_p1f_after - t_p1f_before - 100n)*1e12/supply_mv
+let sampling_delay = (t_p1af_before - 260.1n)*1e12
 let supply = -i_avg*1e6
 
 echo "gap_ps = $&gap"
 echo "advance_ps = $&advance"
+echo "edge_ps_per_mv = $&edge"
+echo "edge_signed_ps_per_mv = $&edge_signed"
+echo "p1_edge_signed_ps_per_mv = $&p1_edge_signed"
+echo "sampling_delay_ps = $&sampling_delay"
 echo "gap_p1_p2_ps = $&gap_p1_p2"
 echo "gap_p1a_p2_ps = $&gap_p1a_p2"
 echo "gap_p2_p1_ps = $&gap_p2_p1"
