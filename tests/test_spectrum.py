@@ -90,3 +90,28 @@ def test_nan_sample_fails():
     record[17] = np.nan
     with pytest.raises(SpectrumError, match="non-finite"):
         analyse(record, N, FS, BIN)
+
+
+# SUPPLY TONE
+def test_supply_tone_and_its_sidebands_are_named():
+    ripple = 5
+    below, above = 26, 28
+    record = tone(BIN, 0.8) + tone(ripple, 0.8e-4) + tone(below, 0.8e-3) + tone(above, 0.4e-3)
+    result = analyse(record, N, FS, BIN, tones={"ripple": ripple})
+    assert result.spurs[0].bin == below
+    assert result.spurs[0].source == "signal - ripple"
+    assert result.spurs[1].source == "signal + ripple"
+    assert result.dbc(ripple) == pytest.approx(-80.0, abs=0.01)
+    assert result.dbc(above) == pytest.approx(-66.02, abs=0.01)
+    assert "signal + ripple" in result.table()
+
+
+def test_sideband_above_nyquist_folds_back():
+    from tubahold.spectrum import sideband_bins
+    assert sideband_bins(BIN, 5, N) == (26, 28)
+    assert sideband_bins(3, 5, N) == (2, 8)
+
+
+def test_bin_without_a_tone_reads_at_the_rounding_floor():
+    result = analyse(tone(BIN, 0.8) + tone(29, 0.8e-3), N, FS, BIN)
+    assert result.dbc(5) < -200

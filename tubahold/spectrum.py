@@ -16,6 +16,12 @@ class Spur:
     frequency: float
     dbc: float
     harmonic: int | None = None
+    labels: list[str] = field(default_factory=list)
+
+    @property
+    def source(self):
+        names = [f"HD{self.harmonic}"] if self.harmonic else []
+        return ", ".join(names + self.labels)
 
 
 @dataclass
@@ -31,9 +37,15 @@ class Spectrum:
     def table(self, rows=8):
         lines = [f"{'bin':>5} {'MHz':>12} {'dBc':>8}  source"]
         for spur in self.spurs[:rows]:
-            source = f"HD{spur.harmonic}" if spur.harmonic else ""
-            lines.append(f"{spur.bin:>5} {spur.frequency / 1e6:>12.6f} {spur.dbc:>8.2f}  {source}")
+            lines.append(f"{spur.bin:>5} {spur.frequency / 1e6:>12.6f} {spur.dbc:>8.2f}  {spur.source}".rstrip())
         return "\n".join(lines)
+
+    def dbc(self, spur_bin):
+        """Level on one bin in dBc, or -inf when that bin is empty."""
+        for spur in self.spurs:
+            if spur.bin == spur_bin:
+                return spur.dbc
+        return -math.inf
 
 
 def coherent_bin(frequency, fs, n):
@@ -53,14 +65,39 @@ def check_bin(signal_bin, n):
         raise SpectrumError(f"signal bin {signal_bin} shares a factor with {n} points, so the record repeats itself")
 
 
-def alias_bin(k, signal_bin, n):
-    """Bin in 0..n/2 on which harmonic k of the signal lands after sampling."""
-    folded = (k * signal_bin) % n
+def fold(frequency_bin, n):
+    """Bin in 0..n/2 on which a tone on any bin lands after sampling."""
+    folded = frequency_bin % n
     return min(folded, n - folded)
 
 
-def analyse(samples, n, fs, signal_bin, harmonics=9):
-    """SNDR and SFDR of n held samples with a rectangular window; the input must sit on signal_bin."""
+def alias_bin(k, signal_bin, n):
+    """Bin in 0..n/2 on which harmonic k of the signal lands after sampling."""
+    return fold(k * signal_bin, n)
+
+
+def sideband_bins(signal_bin, tone_bin, n):
+    """Bins of the signal's sidebands from a tone that modulates it (signal - tone, signal + tone)."""
+    return fold(signal_bin - tone_bin, n), fold(signal_bin + tone_bin, n)
+
+
+def tone_labels(signal_bin, tones, n):
+    """Names for the bins of other tones in the record and of their sidebands on the signal."""
+    labels = {}
+    for name, tone_bin in tones.items():
+        below, above = sideband_bins(signal_bin, tone_bin, n)
+        labels.setdefault(fold(tone_bin, n), []).append(name)
+        labels.setdefault(below, []).append(f"signal - {name}")
+        labels.setdefault(above, []).append(f"signal + {name}")
+    return labels
+
+
+def analyse(samples, n, fs, signal_bin, harmonics=9, tones=None):
+    """SNDR and SFDR of n held samples with a rectangular window; the input must sit on signal_bin.
+
+    tones names the bins of other coherent tones in the record (a supply tone, for example), so that
+    the spur table marks them and their sidebands on the signal.
+    """
     record = np.asarray(samples, dtype=float)
     if record.ndim != 1 or record.size != n:
         raise SpectrumError(f"expected {n} samples, got {record.size}")
@@ -87,8 +124,9 @@ def analyse(samples, n, fs, signal_bin, harmonics=9):
     harmonic_of = {}
     for k in range(harmonics, 1, -1):
         harmonic_of[alias_bin(k, signal_bin, n)] = k
+    labels = tone_labels(signal_bin, tones or {}, n)
     order = np.argsort(rest)[::-1]
-    spurs = [Spur(int(b), b * fs / n, 10 * math.log10(rest[b] / signal), harmonic_of.get(int(b)))
+    spurs = [Spur(int(b), b * fs / n, 10 * math.log10(rest[b] / signal), harmonic_of.get(int(b)), labels.get(int(b), []))
              for b in order if rest[b] > 0]
 
     return Spectrum(
