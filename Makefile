@@ -12,20 +12,30 @@ corner_ss := ss_cold
 corner_ff := ff_hot
 at_temp := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: setup tables size-check fft trim step noise loop residue power startup clocks switch ota model test gds layout picture crossings signoff check datasheet
+.PHONY: setup tables ripple size-check fft trim step noise loop residue power startup clocks switch ota model test gds layout picture crossings signoff check datasheet
 
-setup:
+# Every target that runs Python needs the environment, so a fresh clone needs no
+# separate set-up step.
+ENV := .venv/installed
+
+setup: $(ENV)
+
+$(ENV): pyproject.toml
 	/usr/bin/python3 -m venv .venv
 	.venv/bin/pip install -q -e ".[test]"
+	touch $@
 
-tables:
+tables: $(ENV)
 	python3 -m tubahold.tables
 
 size-check: tables
 	python3 -m tubahold.size --gbw 120e6 --cl 2e-12 --check
 
-fft step noise loop residue power startup clocks switch ota: gds
-	signoff sim $(CONFIG) $@ --corner $(corner_$(CORNER)) --samples 0 $(at_temp)
+# A bench with a post-processing step prints its figures and spur tables from
+# post.log, which signoff sim leaves in the run folder.
+fft ripple step noise loop residue power startup clocks switch ota: gds
+	signoff sim $(CONFIG) $@ --corner $(corner_$(CORNER)) --samples 0 $(at_temp) --out build/sim/$@
+	@! [ -f build/sim/$@/post.log ] || cat build/sim/$@/post.log
 
 trim: gds
 	signoff sim $(CONFIG) trim --corner $(corner_$(CORNER)) --samples 2 --seed $(SEED) --at temp=$(or $(TEMP),27)
@@ -39,10 +49,10 @@ model: gds
 	done; \
 	exit $$status
 
-test:
+test: $(ENV)
 	python3 -m pytest -q
 
-gds:
+gds: $(ENV)
 	python3 -m layout.core --out build/gds/core.gds
 
 layout: gds
@@ -59,7 +69,7 @@ signoff: gds
 
 # The datasheet takes build/gds/core.gds as the runs left it and does not draw it
 # again, because a GDS drawn again carries a new write time and no longer matches.
-datasheet:
+datasheet: $(ENV)
 	python3 -m tubahold.datasheet --runs $(RUNS) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT))
 
 # The three configurations run side by side: the main one on every core, the

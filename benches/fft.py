@@ -1,8 +1,17 @@
+import argparse
 import os
 
-from tubahold import held
+from tubahold import held, spectrum
 
-run = held.fft_run(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+parser = argparse.ArgumentParser()
+parser.add_argument("--ripple-hz", type=float, help="frequency of a supply tone in the record")
+args = parser.parse_args()
+
+tones = {}
+if args.ripple_hz is not None:
+    tones["ripple"] = spectrum.coherent_bin(args.ripple_hz, held.FS, held.RECORD)
+
+run = held.fft_run(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]), tones)
 time, wave, ends = run.time, run.wave, run.ends
 
 # COMMON-MODE SETTLING
@@ -22,6 +31,15 @@ print(f"sfdr_close_db = {run.late.sfdr_db:.3f}")
 print(f"cm_settle_us = {cm_settle * 1e6:.4f}")
 print(f"amplitude_v = {run.early.signal_amplitude:.5f}")
 print(f"hold_valid_ns = {valid * 1e9:.4f}")
+
+# SUPPLY TONE, THE WORSE OF THE TWO READS
+if tones:
+    tone = tones["ripple"]
+    below, above = spectrum.sideband_bins(run.early.signal_bin, tone, held.RECORD)
+    reads = (run.early, run.late)
+    print(f"ripple_bin_dbc = {max(read.dbc(tone) for read in reads):.3f}")
+    print(f"ripple_sideband_dbc = {max(read.dbc(side) for read in reads for side in (below, above)):.3f}")
+
 print("spurs where the window opens")
 print(run.early.table())
 print("spurs where the window closes")

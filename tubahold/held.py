@@ -120,9 +120,9 @@ class FftRun:
         return min(self.early.sfdr_db, self.late.sfdr_db)
 
 
-def fft_run(folder, vdd):
+def fft_run(folder, vdd, tones=None):
     """The fft bench's run: its waveforms, every hold end, and the spectra of 64 held samples taken from SETTLE on,
-    once where the window opens and once where it closes."""
+    once where the window opens and once where it closes. tones names the bins of other tones in the record."""
     time, wave = read_wrdata(Path(folder) / "held.txt", ["outp", "outn", "clk"])
     first_edge, ends = hold_ends(time, wave["clk"], vdd)
     differential = wave["outp"] - wave["outn"]
@@ -132,5 +132,5 @@ def fft_run(folder, vdd):
         raise WaveformError(f"the record ends at {time[-1]:.4e} s, before the last window closes at {closing[-1]:.4e} s")
     late = np.interp(closing, time, differential)
     signal_bin = spectrum.coherent_bin(SIGNAL_HZ, FS, RECORD)
-    return FftRun(time, wave, first_edge, ends, chosen, spectrum.analyse(early, RECORD, FS, signal_bin),
-                  spectrum.analyse(late, RECORD, FS, signal_bin))
+    return FftRun(time, wave, first_edge, ends, chosen, spectrum.analyse(early, RECORD, FS, signal_bin, tones=tones),
+                  spectrum.analyse(late, RECORD, FS, signal_bin, tones=tones))
