@@ -31,11 +31,12 @@ tables: $(ENV)
 size-check: tables
 	python3 -m tubahold.size --gbw 120e6 --cl 2e-12 --check
 
-# A bench with a post-processing step prints its figures and spur tables from
-# post.log, which signoff sim leaves in the run folder.
+# signoff sim prints a bench's figures. A post-processing step's spur tables stay
+# in post.log in the run's own folder, build/sim/BENCH/spec/BENCH/CORNER.
 fft ripple step noise loop residue power startup clocks switch ota: gds
+	rm -rf build/sim/$@
 	signoff sim $(CONFIG) $@ --corner $(corner_$(CORNER)) --samples 0 $(at_temp) --out build/sim/$@
-	@! [ -f build/sim/$@/post.log ] || cat build/sim/$@/post.log
+	@for log in build/sim/$@/spec/$@/*/post.log; do ! [ -f $$log ] || sed -n '/^spurs /,$$p' $$log; done
 
 trim: gds
 	signoff sim $(CONFIG) trim --corner $(corner_$(CORNER)) --samples 2 --seed $(SEED) --at temp=$(or $(TEMP),27)
@@ -72,15 +73,18 @@ signoff: gds
 datasheet: $(ENV)
 	python3 -m tubahold.datasheet --runs $(RUNS) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT))
 
-# The three configurations run side by side: the main one on every core, the
-# crossings on two and the core on one. One after the other, the cores stood
-# idle while the last long runs of each configuration finished.
+# The three configurations run side by side, the crossings on two cores, the core
+# on one and the main one on the rest, so no more runs share the machine than it
+# has cores. One after the other, the cores stood idle while the last long runs of
+# each configuration finished.
+MAIN_JOBS := $(shell n=$$(( $(JOBS) - 3 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+
 check: test size-check gds
 	mkdir -p build/logs
 	status=0; \
 	signoff run signoff/crossings.toml -j 2 > build/logs/crossings.log 2>&1 & crossings=$$!; \
 	signoff run signoff/core.toml -j 1 > build/logs/core.log 2>&1 & core=$$!; \
-	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	signoff run $(CONFIG) -j $(MAIN_JOBS) || status=1; \
 	wait $$crossings || status=1; \
 	wait $$core || status=1; \
 	cat build/logs/crossings.log build/logs/core.log; \

@@ -154,11 +154,14 @@ with its reason. CI prints that list.
 ## Running
 
 ```
-make setup        # Python environment in .venv (numpy, scipy, gdstk, matplotlib, pytest)
-make fft          # whole macro at tt; CORNER=ss TEMP=-40 for another corner and temperature
+make fft          # whole macro at tt: SFDR, SNDR and the spur tables; CORNER=ss TEMP=-40 for another corner
 make model        # error-and-noise model at the four corners
 make check        # unit tests, tables and sizer check, core GDS, then signoff run on the three configurations in signoff/
 ```
+
+Every target that runs Python first makes the environment in .venv (numpy, scipy,
+gdstk, matplotlib, pytest) if it is missing or older than pyproject.toml, so a fresh
+clone needs no separate step. `make setup` makes it alone.
 
 `make tables` sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt 27 C, ss 85 C and
 ss -40 C into gm/ID, ID/W, gm/gds, fT and intrinsic-delay tables in build/tables,
