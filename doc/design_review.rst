@@ -283,3 +283,292 @@ to the runs named there.
        items written again from the clean-clone run of this change
      - test_changed_command_bench_makes_the_run_stale; the datasheet's results
        and open items
+
+Findings on the changes for the application
+--------------------------------------------
+
+The planned changes for the SerDes supply, the residue stage, noise, trim and the
+model, as the design notes give them under "Changes for the application", were
+read with the specification by a reviewer who had no part in them, to break them by
+concrete cases. The cells and benches were those of commit a0e7c01, before the
+change. Each finding gives the case that breaks the plan, and the fix and test that
+the review proposed.
+
+The review ran the simulations below on 2026-12-26, one at a time, with the cells unchanged:
+
+- ``signoff sim signoff/tubahold.toml clocks --corner ss_cold --samples 0``:
+  sampling edge 2797 ps after clk, -2.575 ps/mV, gap 843.4 ps, advance 226.9 ps.
+- ``signoff sim signoff/crossings.toml clocks --corner ff_cold --samples 0``:
+  sampling edge 1764 ps after clk, -0.875 ps/mV, p2 falls to p1a rises 1152.5 ps,
+  p2 falls 1.83 ns after clk.
+- A copy of the generated ss_cold clocks deck with a crossing measured at every
+  stage of the sampling path, before and after the 20 mV supply step, run by
+  ngspice. A second copy drives clk with 1 ns edges in place of 200 ps, and a
+  third, of the ff_cold deck, also times each stage from the fall of p2 to the
+  rise of p1a.
+- ``signoff sim signoff/crossings.toml noise --corner ss_hot_rlow --samples 0``:
+  162.8 uV (hold 147.6 uV, sampled 68.8 uV, beta 0.788). Copies of that deck read
+  the hold term over other frequency bounds, without the 2 pF hold load, and with
+  a 3 pF hold load (w = l = 38.6 um).
+- ``signoff sim signoff/tubahold.toml step --corner ss_cold --samples 0`` on the
+  extracted core: 0.1542 mV. A copy of its deck with the two extracted hold-load
+  MIMs at w = l = 38.6 um reads 1.55 mV.
+- ``signoff sim signoff/tubahold.toml residue --corner ss_cold --samples 0``:
+  23.34 mV. A copy of its deck without the two hold-load MIMs reads 2.01 mV
+  (26.9 MHz, 83.6 deg). A second copy also makes the bias resistor xr1 0.894 times
+  as long, which raises every bias current by about 25 percent (constant-gm
+  law), and reads 0.425 mV (31.6 MHz, 83.8 deg).
+- The same shorter resistor in copies of other decks: power at tt 2.342 mW
+  against 1.939 mW (``signoff sim signoff/tubahold.toml power --corner tt``),
+  noise at ss_hot_rlow 163.7 uV against 162.8 uV, and the step bench at ss_cold
+  with the 3 pF hold load 0.243 mV against 1.55 mV.
+- ``signoff sim signoff/tubahold.toml loop --corner ff_hot --samples 0``: hold
+  loop 71.2 MHz and 79.1 deg, CMFB loop 36.6 MHz and 78.0 deg. A copy without the
+  hold loads, with a second sampling-capacitor pair from the CMFB loop's top
+  plates to vcm through 50 ohm as the residue stage's input capacitors, reads the
+  hold loop at 107.7 MHz and 74.4 deg and the CMFB loop at 45.1 MHz and 75.7 deg.
+- A copy of the ss_cold clocks deck that reads p1a at 1.28 V, where the top-plate
+  switch turns off (vcmi 0.550 V plus its threshold): -2.535 ps/mV against
+  -2.575 ps/mV at half the supply. vcmi moved -0.15 mV for the 20 mV step.
+
+These copies change a bench's generated deck in /tmp only. They show the size of
+an effect and are no design.
+
+Stage delays and supply sensitivity on the sampling path at ss_cold (ps, and ps per
+mV of vdd, cumulative from the clk pin):
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - delay, 200 ps clk edge
+     - sensitivity
+     - delay, 1 ns clk edge
+     - sensitivity
+   * - clkn (input inverter)
+     - 100
+     - -0.12
+     - 272
+     - -0.61
+   * - clkrc (26 kohm RC)
+     - 788
+     - +0.47
+     - 974
+     - -0.01
+   * - clkb
+     - 1281
+     - -0.94
+     - 1467
+     - -1.42
+   * - p1d0 (non-overlap NOR)
+     - 1419
+     - -0.92
+     - 1605
+     - -1.39
+   * - p1d3 (long-L chain)
+     - 2022
+     - -1.93
+     - 2208
+     - -2.40
+   * - early (advance RC)
+     - 2241
+     - -1.89
+     - 2427
+     - -2.36
+   * - early3 (three inverters)
+     - 2415
+     - -2.01
+     - 2601
+     - -2.48
+   * - p1an (NAND)
+     - 2598
+     - -2.36
+     - 2784
+     - -2.82
+   * - p1a (drivers)
+     - 2799
+     - -2.58
+     - 2985
+     - -3.05
+   * - input switch gate off (vgs 0.4 V)
+     - 4383
+     - -5.38
+     - 4568
+     - -5.86
+
+The findings follow. The last column names the test or run that covers each, and
+the section after the table gives the state of each after the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Finding and the case that breaks it
+     - Severity
+     - Proposed fix
+     - Test or run that would cover it
+   * - J1
+     - The fast gates that the plan keeps already exceed 0.5 ps/mV at ss_cold. In
+       the stage table the input inverter, NOR, three inverters, NAND and drivers
+       take about 800 ps and -0.79 ps/mV once the RC and long-L stages are
+       counted out. Near 1e-3 of the delay moves per mV, so 0.5 ps/mV allows about
+       500 ps from the clk pin to p1a at ss_cold and 1.71 V. The drivers alone take
+       200 ps into the top-plate switch load, so two gates remain for the input and
+       the non-overlap NOR.
+     - high
+     - Keep only the input inverter, the NOR and the two driver stages on the fall
+       of p1a, sized for sharp edges. Every slow edge into a gate turns the
+       threshold shift into delay (clkrc into clkb alone gave -1.4 ps/mV). Plan the
+       locally decoupled clock rail from the start, with its RC and the droop per
+       edge stated, in case the gates do not reach 0.5.
+     - Clocks bench ps/mV at every corner and both crossings, with the stage
+       crossings above printed beside the figure.
+   * - J2
+     - The clocks bench drives clk with 200 ps edges, and the ports table gives no
+       edge rate. With 1 ns edges the input inverter alone moves from -0.12 to
+       -0.61 ps/mV at ss_cold and the whole path from -2.58 to -3.05, because its
+       threshold follows vdd at about half a mV per mV. A host edge of 1 ns would
+       use the whole 0.5 ps/mV budget before the first gate.
+     - high
+     - State the slowest clk transition in the ports table (about 200 ps 10 to 90
+       percent keeps the input inverter near 0.12 ps/mV) and run the clocks and
+       ripple benches at that edge. Otherwise square up clk with an input stage whose
+       threshold does not follow vdd.
+     - Clocks bench at ss_cold with the slowest stated edge, ps/mV at most 0.5.
+   * - J3
+     - With the long-L chain and the advance RC off p1a's path, nothing keeps p1a
+       from rising 500 ps after p2 falls. Today that gap is 1152.5 ps at ff_cold,
+       of which the long-L chain and its buffer take 598 ps and the advance RC
+       103 ps. The NOR, three inverters, NAND and drivers that remain take 453 ps
+       or less at ff_cold, below the 500 ps of clock_gap, and J1 wants fewer of
+       them. A rise-only long-L stage in the forward path puts its fast device and
+       its long device's gate load back on the sampling edge.
+     - high
+     - Put the delay in the latch's feedback. p1's NOR takes a copy of p2 delayed
+       on its fall only, so the rise of p1 and p1a waits and the fall of p1a does
+       not. hold_valid (1.742 ns at ff_cold today, p2 falling 1.83 ns after clk)
+       then needs the RC on the rise of clk to stay on p2's path alone.
+     - Clocks bench gap_p2_p1a and gap_ps at ff_cold and ff_hot, and fft
+       hold_valid at ff_cold.
+   * - J4
+     - The advance taken from gate delays in p1a's own path spreads with the
+       corners. The design notes (Advance of p1a from a resistor difference)
+       record inverter stages giving 144.5 ps at ff_cold against 266.8 ps at
+       ss_hot_rlow, which misses the 150 ps floor. The RC tap was the fix.
+     - medium
+     - Keep the RC advance, but on p1 only, after p1a's node. p1's fall does not
+       set the sampling instant, so its RC costs nothing in ps/mV.
+     - p1a_advance and p1a_advance_crossing at all six corners.
+   * - J5
+     - Two smaller sensitivities come with a fast p1a. The clocks bench reads p1a
+       at half the supply, but the top-plate switches turn off near 1.28 V at
+       ss_cold, where the figure differs by 0.04 ps/mV, about 8 percent of the
+       budget. The boosted gates turn off 1.58 ns after p1a at ss_cold and move
+       -2.8 ps/mV against it. That does not move the sample with bottom-plate
+       timing, but the gap to p2 rising must still be timed from those gates, and
+       they are slowest at 1.71 V, which the ripple bench (centred at 1.73 V)
+       never reaches.
+     - low
+     - Read the sampling edge at the top-plate switch's turn-off level, and keep
+       the rise of p2 timed from p1 with the existing rise-only delay.
+     - Clocks bench ps/mV at that level, and gap_input_p2 at ss_cold and
+       ss_hot_rlow.
+   * - J6
+     - Removing xclp and xcln from the ota cell breaks more than the residue
+       bench. layout/core.py reads the hold load's size from ota's xclp, so make
+       layout stops and every extracted bench loses its core. The loop, noise and
+       ota benches, and the model's OTA step run, place ota or core without
+       tuba_hold and would silently lose 2 pF. The noise bench at ss_hot_rlow then
+       reads 218.6 uV (hold 207.5 uV) against 162.8 uV, above the 170 uV row.
+     - high
+     - One hold-load cell, placed in tuba_hold.spice and in every bench that stands
+       for the sample-and-hold. Core LVS and the core's layout change in the same
+       commit. The whole-macro layout places the two MIMs beside the sampling array
+       with mirrored, equal output routes, and its extraction carries their wiring.
+     - Noise, loop and ota rows at every corner, core.toml DRC and LVS, and the
+       macro extraction's phase_margin_hold and noise.
+   * - J7
+     - Loop stability and output headroom are not what the move breaks, since the
+       hold load carries no DC current. Without the hold load, and with the
+       residue stage's input capacitors, the CMFB loop at ff_hot moves from
+       36.6 MHz and 78.0 deg to 45.1 MHz and 75.7 deg, and the hold loop from 79.1
+       to 74.4 deg. No stability row would therefore flag a bench that lost its
+       hold load (J6). The residue bench probes only the differential loop, so the
+       common-mode figure for the stage is read nowhere.
+     - low
+     - Read the CMFB loop in the residue configuration as well.
+     - A common-mode Tian probe in the residue bench at ff_hot and ss_cold, at
+       least 55 deg.
+   * - J8
+     - Residue settling at ss_cold by hand. The tail carries 340 uA times 12.3/20,
+       about 209 uA, so each side slews with about 105 uA. The design notes
+       (Residue stage at beta 0.45) measured 14 V/us with the hold load, 6.5 pF per
+       side by the review of the finished design (H2), which gives about 20 V/us
+       without it. Slewing until the top plates are within about 0.1 V takes
+       about 0.29 V per side, or 14.5 ns. Linear settling from 0.22 V differential
+       to 0.8 mV takes 5.6 tau, or 33 ns at 26.9 MHz (tau 5.9 ns). The total is
+       about 48 ns against 45 ns, in line with the 2.0 mV read with the hold load
+       cancelled.
+     - medium
+     - About 25 percent more OTA current. With every bias current 25 percent up,
+       ss_cold read 0.425 mV without the hold load, power at tt 2.342 mW (at most
+       0.40 mW more, since vcmi and the cascode diodes rose as well) and noise at
+       ss_hot_rlow 163.7 uV, unchanged. The sizer should hold gm/ID, and the input
+       pair must not widen, since beta is already 0.788 at ss_hot_rlow. A bias
+       that holds up cold breaks the 1/R tracking of the trim step and moves vcmi.
+       Halving the CMFB capacitors (0.86 pF per side in hold) gains only about
+       10 percent and adds to the hold noise.
+     - residue_settling at every corner, with sfdr_crossing at ss_hot_rlow and
+       power at tt after the current change.
+   * - J9
+     - The lower noise bound is no lever. At ss_hot_rlow the hold term reads
+       147.9 uV from 1 kHz, 147.7 uV from 10 kHz and 146.4 uV from 1 MHz. From 1 Hz
+       it reads 585 uV, because below about 1 kHz the bench's 100 Mohm top-plate
+       paths take over from the capacitors. Averaging in the monitor removes white
+       noise, not the low-frequency part, and the hold has no correlated double
+       sampling. The hold term also stops at 10 GHz, and to 100 GHz it reads
+       149.5 uV (164.5 uV total).
+     - medium
+     - Keep 10 kHz, stated with the reason (the top-plate paths), and integrate the
+       hold term to 100 GHz as the sampled term already is.
+     - Noise bench at ss_hot_rlow and ff_hot with both bounds printed.
+   * - J10
+     - 150 uV at ss_hot_rlow needs the hold term at or below about 133 uV. A 3 pF
+       hold load reads 149.0 uV (hold 132.2 uV, 150.1 uV to 100 GHz), so it just
+       reaches it. The same load on the extracted core moves the step bench at
+       ss_cold from 0.154 mV to 1.55 mV, above the 0.8 mV settling row. The hold
+       load alone cannot give 150 uV.
+     - high
+     - Pair the larger hold load with the extra OTA current of J8. With both, the
+       step bench at ss_cold read 0.243 mV. Noise then sits at the 150 uV edge, so
+       take the rest from beta (less top-plate parasitic) before NF, since a lower
+       NF costs headroom at ss_hot_rlow.
+     - noise_margin at ss_hot_rlow and ff_hot, and settling at ss_cold on the
+       extracted core.
+   * - J11
+     - offset_trimmed is locked at ss_cold and ff_hot at 27 C with the corner's
+       supply. If the search moves to 1.80 V, the figure printed for those corners
+       must be the read at 1.71 or 1.89 V with the 1.80 V code, or the row is fed a
+       1.80 V figure. The reads at both supply ends add 1.6 us of simulated time to
+       each of the 16 trim runs at ss_cold and ff_hot, near 50 s each at the fft
+       bench's rate, or about 14 CPU minutes.
+     - medium
+     - Print offset_after_mv from the read at the corner's supply, and keep the
+       1.80 V result as its own figure. Record the added CI time.
+     - offset_trimmed and offset_supply at tt, ss_cold and ff_hot, and the CI wall
+       time.
+   * - J12
+     - Benches share no results, so the model bench cannot print the ripple bench's
+       transistor figure unless it runs its own 64-point ripple run (about 4 min
+       per corner). Its timing term is one 20 mV step towards mid-supply, while the
+       ripple bench also carries the OTA's and bias's supply paths. At 0.5 ps/mV a
+       20 mV peak gives 10 ps, and the sidebands are pi f_in dt, about -76.3 dBc,
+       so the budget itself is sound. The same formula at today's 2.575 ps/mV gives
+       -62.0 dBc against the 63.7 dB read at ss_cold, within 2 dB.
+     - low
+     - Let the model print its predicted sideband level only and compare it with
+       the ripple row in the notes, or run the ripple transistor record inside the
+       model bench and count its time.
+     - Model bench at ss_cold with the ripple tone, and the ripple row at every
+       corner.
