@@ -1,47 +1,46 @@
 .subckt clockgen clk p1 p1b p1a p1ab p2 p2b vdd vss
 * INPUT BUFFER
-xpadn clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small load on the pad
-xpadp clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpadn clkn clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the sampling NOR and the delay driver
+xpadp clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* INPUT DELAY
-* Every phase starts about 1 ns later than clk (0.75 ns at ff, -40 C), so p2 still
-* holds the output when the next stage samples on the rising edge. A poly resistor
-* into gate capacitance spreads less over the corners than an inverter chain.
+* SAMPLING EDGE
+* p1a falls through the input buffer, this NOR and the p1a drivers only, because
+* every picosecond of delay on vdd moves the sampling instant with the supply.
+* enb holds p1a low until p2 has fallen.
+xsampna p1a_in clkn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the sampling edge
+xsampnb p1a_in enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds p1a_in low until p2 has fallen
+xsamppa sampmid clkn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; series pair, must overpower the keeper through the pass gate
+xsamppb p1a_in enb sampmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* HOLD DELAY
+* p2 falls about 1.6 to 2.6 ns after clk rises, so the held output is still valid
+* when the next stage samples. A poly resistor into gate capacitance spreads less
+* over the corners than an inverter chain. The NAND passes the fall of clk at once,
+* so only the end of hold is delayed.
 xdrvn clkr clkn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrvp clkr clkn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrin clkr clkrc vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 26 kohm at tt, p2 falls 1.59 ns after clk at ff, -40 C
+xrin clkr clkrc vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 26 kohm at tt
 xcinn vss clkrc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; loads the falling edge
 xcinp vdd clkrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; loads the rising edge
-xin1n clkb clkrc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xin1p clkb clkrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin1na clkb clkrc in1s vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; series pair, as strong as one 0.84 um device
+xin1nb in1s clkr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xin1pa clkb clkrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin1pb clkb clkr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ends the hold delay when clk falls
 xin2n clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xin2p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* NON-OVERLAP LATCH
-* Each NOR waits for the other phase at its switch gate, so the gap counts the
-* drivers and the real gate loads.
-xset1na p1d0 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xset1nb p1d0 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xset1pa set1s clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pair, wide to match the NMOS pull-down
-xset1pb p1d0 p2 set1s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* P2 LATCH
+* p2 waits for p1 at its switch gates.
 xset2na p2d0 clkd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xset2nb p2d0 p1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xset2pa set2s clkd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xset2pa set2s clkd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pair, wide to match the NMOS pull-down
 xset2pb p2d0 p1 set2s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* P1 DELAY
-xdl1an p1d1 p1d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, slow stage for the gap
-xdl1ap p1d1 p1d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdl1bn p1d2 p1d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdl1bp p1d2 p1d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdl1cn p1d3 p1d2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives both advance resistors
-xdl1cp p1d3 p1d2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * P2 DELAY
 * The input switches' boosted gates come down 0.6 to 1.4 ns after p1 falls at
-* the pin, so the rise of p2 is held back until they are off: 843 ps after the
-* gates at ss_cold and 771 ps at ff, -40 C. Only the rising edge is slow, because
-* a late fall of p2 delays p1 and shortens the reset before each sample.
+* the pin, so the rise of p2 is held back until they are off. Only the rising edge
+* is slow, because a late fall of p2 delays p1 and shortens the reset before each
+* sample.
 xdl2an p2d1 p2d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, slow on the rise of p2 only
 xdl2ap p2d1 p2d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdl2bn p2d2 p2d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,40 +50,22 @@ xdl2cp p2d3 p2d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.45 ad=0.1798 as=0.17
 xdl2dn p2d4 p2d3 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xdl2dp p2d4 p2d3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* ADVANCED PHASE
-* p1 and p1a leave p1d3 through equal RC stages and gates, and the late stage has
-* twice the resistance of the early one. The advance is then one RC delay, 172 to
-* 263 ps over the corners and crossings. The receiving inverters both see slow
-* edges and cancel most of their own delay.
-xrearly p1d3 early vss sky130_fd_pr__res_high_po w=0.35 l=11 ; one unit, 12 kohm at tt
-xrlate1 p1d3 latemid vss sky130_fd_pr__res_high_po w=0.35 l=11 ; two units
-xrlate2 latemid late vss sky130_fd_pr__res_high_po w=0.35 l=11
-xcearly vdd early vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate capacitance, tracks the oxide
-xclate vdd late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xearly1n early1 early vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; large against a small load
-xearly1p early1 early vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xearly2n early2 early1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xearly2p early2 early1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xearly3n early3 early2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xearly3p early3 early2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xlate1n late1 late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the early path
-xlate1p late1 late vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xlate2n late2 late1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlate2p late2 late1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xlate3n late3 late2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlate3p late3 late2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xearlydn vss early3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; dummy gate, so early3 carries the load of late3
-xearlydp vdd early3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* early3 sits next to the output and late3 only holds p1an high while p1 rises,
-* so the falling edge of p1a owes nothing to the late path.
-xandna p1as late3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xandnb p1an early3 p1as vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xandpa p1an early3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xandpb p1an late3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holder only
-xlatena p1s vdd vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; same gate with one input tied high
-xlatenb p1n late3 p1s vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlatepa p1n late3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlatepb p1n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off, matches the holder
+* P1 ENABLE
+* enb falls a gap after p2 has fallen at its switch gates. Only this edge is slow.
+xen1n en1 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen1p en1 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, slow on the fall of enb only
+xen2n en2 en1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, slow on the fall of enb only
+xen2p en2 en1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen3n en3 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen3p en3 en2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen4n enb en3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen4p enb en3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* P1 FROM P1A
+* p1 follows p1a at its own pin through one inverter and the p1 drivers, so p1
+* always opens after the top plates.
+xadvn p1n p1a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; must overpower the keeper through the pass gate
+xadvp p1n p1a vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * P1 DRIVERS
 * Each phase and its complement leave one node through paths of equal delay,
@@ -117,16 +98,18 @@ xp2dcn p2b p2y vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24
 xp2dcp p2b p2y vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * P1A DRIVERS
-xp1ain p1a_x p1an vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
-xp1aip p1a_x p1an vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp1atn p1a_y vdd p1an vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
-xp1atp p1a_y vss p1an vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* p1a_in has the level of p1a, so the inverting branch drives p1a and the
+* pass-gate branch drives p1ab.
+xp1ain p1a_x p1a_in vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xp1aip p1a_x p1a_in vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp1atn p1a_y vdd p1a_in vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xp1atp p1a_y vss p1a_in vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xp1akxn p1a_y p1a_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp1akxp p1a_y p1a_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp1akyn p1a_x p1a_y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp1akyp p1a_x p1a_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp1adtn p1ab p1a_x vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp1adtp p1ab p1a_x vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xp1adcn p1a p1a_y vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wider than xp1dcn, the top-plate switches load p1a more than the p1 gates
-xp1adcp p1a p1a_y vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp1adcn p1a p1a_x vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wider than xp1dcn, the top-plate switches load p1a more than the p1 gates
+xp1adcp p1a p1a_x vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp1adtn p1ab p1a_y vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp1adtp p1ab p1a_y vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 .ends
