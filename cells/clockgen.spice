@@ -65,7 +65,7 @@ xen4p enb en3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=
 * p1 follows p1a at its own pin through one inverter and the p1 drivers, so p1
 * always opens after the top plates.
 xadvn p1n p1a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; must overpower the keeper through the pass gate
-xadvp p1n p1a vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58 ; sets the advance through its threshold on the fall of p1a, from ff_cold to ss_cold
+xadvp p1n p1a vdd vdd sky130_fd_pr__pfet_01v8 w=7.75 l=0.15 ad=2.2475 as=2.2475 pd=16.08 ps=16.08 ; sets the advance through its threshold on the fall of p1a, from ff_cold to ss_cold
 
 * P1 DRIVERS
 * Each phase and its complement leave one node through paths of equal delay,
