@@ -1,20 +1,20 @@
 .subckt clockgen clk p1 p1b p1a p1ab p2 p2b vdd vss
 * INPUT BUFFER
-xpadn clkn clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the sampling NOR and the delay driver
+xpadn clkn clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feeds the sampling NOR and the hold delay, clkn 105 ps after clk at ss_cold
 xpadp clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * SAMPLING EDGE
 * p1a falls through the input buffer, this NOR and the p1a drivers only, because
 * every picosecond of delay on vdd moves the sampling instant with the supply.
 * enb holds p1a low until p2 has fallen.
-xsampna p1a_in clkn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the sampling edge
-xsampnb p1a_in enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds p1a_in low until p2 has fallen
-xsamppa sampmid clkn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; series pair, must overpower the keeper through the pass gate
+xsampna p1a_in clkn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the sampling edge, 75 ps at ss_cold
+xsampnb p1a_in enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holder only, no edge of p1a passes it
+xsamppa sampmid clkn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; series pair, wins against the p1a keeper through the pass gate at every corner
 xsamppb p1a_in enb sampmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * HOLD DELAY
-* p2 falls about 1.6 to 2.6 ns after clk rises, so the held output is still valid
-* when the next stage samples. A poly resistor into gate capacitance spreads less
+* p2 falls 1.8 to 2.9 ns after clk rises, so the held output is still valid when
+* the next stage samples. A poly resistor into gate capacitance spreads less
 * over the corners than an inverter chain. The NAND passes the fall of clk at once,
 * so only the end of hold is delayed.
 xdrvn clkr clkn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -22,10 +22,10 @@ xdrvp clkr clkn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10
 xrin clkr clkrc vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 26 kohm at tt
 xcinn vss clkrc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; loads the falling edge
 xcinp vdd clkrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; loads the rising edge
-xin1na clkb clkrc in1s vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; series pair, as strong as one 0.84 um device
+xin1na clkb clkrc in1s vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; series pair, as strong as the 0.84 um inverter it replaced, p2 falls 2.74 ns after clk at ss_cold
 xin1nb in1s clkr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xin1pa clkb clkrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin1pb clkb clkr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ends the hold delay when clk falls
+xin1pb clkb clkr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xin1pa, clkb rises within 200 ps of clk falling at ss_cold
 xin2n clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xin2p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -53,19 +53,19 @@ xdl2dp p2d4 p2d3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 
 * P1 ENABLE
 * enb falls a gap after p2 has fallen at its switch gates. Only this edge is slow.
 xen1n en1 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xen1p en1 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, slow on the fall of enb only
-xen2n en2 en1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, slow on the fall of enb only
+xen1p en1 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, p1a rises 800 ps after p2 falls at ff_cold
+xen2n en2 en1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, as xen1p
 xen2p en2 en1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xen3n en3 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xen3p en3 en2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xen4n enb en3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen4n enb en3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the 8 um series pair of the NOR
 xen4p enb en3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * P1 FROM P1A
 * p1 follows p1a at its own pin through one inverter and the p1 drivers, so p1
 * always opens after the top plates.
-xadvn p1n p1a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; must overpower the keeper through the pass gate
-xadvp p1n p1a vdd vdd sky130_fd_pr__pfet_01v8 w=7.75 l=0.15 ad=2.2475 as=2.2475 pd=16.08 ps=16.08 ; sets the advance through its threshold on the fall of p1a, from ff_cold to ss_cold
+xadvn p1n p1a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; wins against the p1 keeper through the pass gate at every corner
+xadvp p1n p1a vdd vdd sky130_fd_pr__pfet_01v8 w=7.75 l=0.15 ad=2.2475 as=2.2475 pd=16.08 ps=16.08 ; sets the advance through its threshold on the fall of p1a, 163 ps at ff_cold to 286 ps at ss_cold
 
 * P1 DRIVERS
 * Each phase and its complement leave one node through paths of equal delay,
