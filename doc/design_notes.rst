@@ -655,3 +655,89 @@ Trim and model
   the sampling instant's supply sensitivity, read from the clocks bench at the
   corner, as a timing term, and the model bench prints its prediction for the ripple
   bench's tone beside the transistor figure.
+
+Sampling instant on the supply
+------------------------------
+
+The falling edge of p1a left clk through the 26 kohm input RC, the non-overlap latch,
+two L = 0.5 um stages, the 12 kohm advance RC and five more gates, about 2.8 ns at
+ss_cold, all of it on vdd. The clocks bench read the edge's delay change as
+-2.575 ps per mV at ss_cold (``signoff sim signoff/tubahold.toml clocks --corner
+ss_cold --samples 0`` on 2026-12-26, commit a0e7c01), which is finding H1 of the
+design review.
+
+We now build the generator as the plan for the application describes. p1a falls
+through the input buffer, a NOR of clkn and enb, and the p1a drivers, 204 to 315 ps
+after clk. p1 follows p1a at its own pin through one inverter and the p1 drivers,
+so the top plates always open first. That inverter's PMOS sets the advance through
+its threshold on the slow fall of p1a. At ss_cold the advance read 294 ps with
+7.5 um and 187 ps with 15 um (the clocks bench's deck in ngspice), and 7.75 um
+centres it between ff_cold and ss_cold.
+
+The hold delay now lengthens the end of hold alone. The 26 kohm RC still delays clk,
+but a NAND with the undelayed clock replaces the first inverter after it, so the fall
+of clk passes at once and only the fall of p2 is late. p1 and p1a rise when enb
+falls, and a chain of four inverters with two L = 1 um devices delays that edge
+0.80 to 1.44 ns after p2 falls. The p2 latch and its delay chain are unchanged, and
+every gate is static CMOS, so the generator draws no static current. The clocks bench
+read the following (``signoff sim`` of the clocks bench at each corner on
+2026-12-26, commit 0189bdd):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - edge_ps_per_mv
+     - advance_ps
+     - gap_ps
+     - p2_delay_ns
+     - sampling_delay_ps
+   * - tt
+     - 0.195
+     - 213.1
+     - 1019.9
+     - 2.27
+     - 258
+   * - ss_cold
+     - 0.31
+     - 286.4
+     - 827.6
+     - 2.74
+     - 310
+   * - ss_hot
+     - 0.33
+     - 260.7
+     - 1315
+     - 2.86
+     - 315
+   * - ff_hot
+     - 0.14
+     - 178.6
+     - 848.1
+     - 1.99
+     - 220
+   * - ss_hot_rlow
+     - 0.255
+     - 259.2
+     - 1363.2
+     - 2.63
+     - 312
+   * - ff_cold
+     - 0.155
+     - 162.8
+     - 766.6
+     - 1.77
+     - 204
+
+At ss_cold the input buffer takes about 105 ps of the 310 ps, the NOR 75 ps, the
+inverting branch of the p1a drivers 85 ps and the output stage 50 ps. The smallest gap is still
+the input switches' turn-off before p2 rises.
+
+The first inverter for p1 was 1/2.5 um. It could not pull p1n against the p1
+drivers' keeper through the always-on pass gate, so p1n stayed at 0.6 to 0.7 V and
+p1 stayed high, and p2 never rose (clocks bench at ss_cold). The inverter's NMOS is
+now 3 um and the NOR's series PMOS pair 8 um, so each wins against its keeper at
+every corner.
+
+The notes on the advance from a resistor difference and on the hold window at the
+next stage's clock edge describe the generator before this change.
