@@ -53,8 +53,10 @@ While clk is high (p1) the bottom plates follow the inputs, the top plates sit a
 vcmi, and the two outputs are shorted together. p1a falls first and fixes the charge
 on the top plates, and p1 then opens the input switches. After the non-overlap gap,
 p2 connects each bottom plate to its output, and the OTA settles the held value
-while clk is low. Every phase is delayed by about 1 ns against clk at the pin, so p2
-keeps the hold loop closed until at least 1.5 ns after clk rises.
+while clk is low. p1a falls 0.2 to 0.32 ns after clk at the pin, through a few fast
+gates, so that supply noise moves the sampling instant little. Only the fall of p2 is
+delayed against clk, so p2 keeps the hold loop closed until at least 1.5 ns after clk
+rises.
 
 Ports
 -----

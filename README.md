@@ -51,7 +51,7 @@ The negative side mirrors the positive one, with csn's top plate on the OTA's in
 The next stage samples the held output on clk rising. The held output stays within
 0.1 mV of its value from 0.2 ns before clk rises at the pins until at least 1 ns
 after, at every corner and crossing (row hold_valid, figure ``fft.hold_valid_ns``),
-because the clock generator delays every phase against clk and p2 keeps the hold
+because the clock generator delays the fall of p2 against clk, so p2 keeps the hold
 loop closed until at least 1.5 ns after the edge. The output short then closes. The
 fft bench judges SFDR and SNDR on samples taken where this window opens and where it
 closes, and reports the worse.
