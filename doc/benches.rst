@@ -32,6 +32,12 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
      - sndr_db, sfdr_db, both records' figures, cm_settle_us, hold_valid_ns,
        both spur tables
      - 525 s
+   * - ripple
+     - the fft bench's run with a 40 mVpp tone at 781.25 kHz (bin 5) on vdd, centred
+       so that vdd stays inside 1.71 to 1.89 V; ``benches/fft.py --ripple-hz``
+       names the tone's own bin and its sidebands on the signal (bins 26 and 28)
+     - as fft, and ripple_bin_dbc, ripple_sideband_dbc
+     -
    * - step
      - whole macro, input toggling between plus and minus full scale in mid-hold,
        thirteen clock cycles, then a 400 ns last hold; it writes the differential
@@ -100,11 +106,13 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
      - bias_slow_ua, bias_release_ua
      - 1 s
    * - clocks
-     - whole macro, 230 ns, phases measured at the switch gates with their real
+     - whole macro, 380 ns, phases measured at the switch gates with their real
        loads; each input switch counts as off once its boosted gate is within 0.4 V
-       of the input
-     - gap_ps, advance_ps, p2_delay_ns (clk rising at the pin to p2 falling), each
-       gap (gap_input_p2_ps and gap_p2_input_ps at the boosted gates) and skew
+       of the input; vdd steps 20 mV towards the middle of its range at 300 ns, and
+       the fall of p1a after the step is compared with the one before
+     - gap_ps, advance_ps, edge_ps_per_mv (the sampling edge's delay change per mV
+       of vdd), p2_delay_ns (clk rising at the pin to p2 falling), each gap
+       (gap_input_p2_ps and gap_p2_input_ps at the boosted gates) and skew
      - 132 s
    * - switch
      - bootstrapped switch with its sampling capacitor and a full-scale input; flip
