@@ -37,7 +37,7 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        so that vdd stays inside 1.71 to 1.89 V; ``benches/fft.py --ripple-hz``
        names the tone's own bin and its sidebands on the signal (bins 26 and 28)
      - as fft, and ripple_bin_dbc, ripple_sideband_dbc
-     -
+     - not timed at tt
    * - step
      - whole macro, input toggling between plus and minus full scale in mid-hold,
        thirteen clock cycles, then a 400 ns last hold; it writes the differential
