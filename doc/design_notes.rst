@@ -733,6 +733,16 @@ At ss_cold the input buffer takes about 105 ps of the 310 ps, the NOR 75 ps, the
 inverting branch of the p1a drivers 85 ps and the output stage 50 ps. The smallest gap is still
 the input switches' turn-off before p2 rises.
 
+p1a now also closes the top plates before p1 closes the input switches and the
+output short, by about the advance. The smallest gap after p2 falls is therefore
+p2 to p1a, 802 ps at ff_cold.
+
+On the extracted core the fft bench read SFDR 93.2 dB and hold_valid 2.54 ns at
+ss_cold, 85.7 dB and 1.84 ns at ff_hot, 100.8 dB and 1.68 ns at ff_cold, and 83.7 dB
+and 2.43 ns at ss_hot_rlow. The ripple bench read SFDR 93.1 dB at ss_cold, with the
+sidebands at -99.0 dBc, 90.5 dB at ss_hot and 85.7 dB at ff_hot. The power bench read
+1.93 mW at tt (``signoff sim`` of each bench on 2026-12-26, commit 0189bdd).
+
 The first inverter for p1 was 1/2.5 um. It could not pull p1n against the p1
 drivers' keeper through the always-on pass gate, so p1n stayed at 0.6 to 0.7 V and
 p1 stayed high, and p2 never rose (clocks bench at ss_cold). The inverter's NMOS is
