@@ -730,12 +730,12 @@ read the following (``signoff sim`` of the clocks bench at each corner on
      - 204
 
 At ss_cold the input buffer takes about 105 ps of the 310 ps, the NOR 75 ps, the
-inverting branch of the p1a drivers 85 ps and the output stage 50 ps. The smallest gap is still
-the input switches' turn-off before p2 rises.
+inverting branch of the p1a drivers 85 ps and the output stage 50 ps.
 
 p1a now also closes the top plates before p1 closes the input switches and the
-output short, by about the advance. The smallest gap after p2 falls is therefore
-p2 to p1a, 802 ps at ff_cold.
+output short, by about the advance, so the gap after p2 falls is set by p1a (802 ps
+at ff_cold). The smallest gap is the input switches' turn-off before p2 rises at tt,
+ss_cold, ss_hot and ff_cold, and p2 to p1a at ff_hot and ss_hot_rlow.
 
 On the extracted core the fft bench read SFDR 93.2 dB and hold_valid 2.54 ns at
 ss_cold, 85.7 dB and 1.84 ns at ff_hot, 100.8 dB and 1.68 ns at ff_cold, and 83.7 dB
@@ -745,7 +745,8 @@ sidebands at -99.0 dBc, 90.5 dB at ss_hot and 85.7 dB at ff_hot. The power bench
 
 The first inverter for p1 was 1/2.5 um. It could not pull p1n against the p1
 drivers' keeper through the always-on pass gate, so p1n stayed at 0.6 to 0.7 V and
-p1 stayed high, and p2 never rose (clocks bench at ss_cold). The inverter's NMOS is
+p1 stayed high, and p2 never rose (the clocks bench's deck in ngspice at ss_cold on
+2026-12-26). The inverter's NMOS is
 now 3 um and the NOR's series PMOS pair 8 um, so each wins against its keeper at
 every corner.
 
