@@ -737,11 +737,51 @@ output short, by about the advance, so the gap after p2 falls is set by p1a (802
 at ff_cold). The smallest gap is the input switches' turn-off before p2 rises at tt,
 ss_cold, ss_hot and ff_cold, and p2 to p1a at ff_hot and ss_hot_rlow.
 
-On the extracted core the fft bench read SFDR 93.2 dB and hold_valid 2.54 ns at
-ss_cold, 85.7 dB and 1.84 ns at ff_hot, 100.8 dB and 1.68 ns at ff_cold, and 83.7 dB
-and 2.43 ns at ss_hot_rlow. The ripple bench read SFDR 93.1 dB at ss_cold, with the
-sidebands at -99.0 dBc, 90.5 dB at ss_hot and 85.7 dB at ff_hot. The power bench read
-1.93 mW at tt (``signoff sim`` of each bench on 2026-12-26, commit 0189bdd).
+On the extracted core the fft, ripple and step benches and the power bench read
+the following (``signoff sim`` of each bench on 2026-12-26, commit 0189bdd). Before
+the change the fft bench read SFDR 91.5 dB at ss_cold and the ripple bench 63.7 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fft sfdr_db
+     - fft hold_valid_ns
+     - ripple sfdr_db
+     - ripple_sideband_dbc
+   * - tt
+     - 96.0
+     - 2.11
+     - 95.5
+     - -96.4
+   * - ss_cold
+     - 93.2
+     - 2.54
+     - 93.1
+     - -99.0
+   * - ss_hot
+     - 90.7
+     - 2.73
+     - 90.5
+     - -96.6
+   * - ff_hot
+     - 85.7
+     - 1.84
+     - 85.7
+     - -96.6
+   * - ss_hot_rlow
+     - 83.7
+     - 2.43
+     -
+     -
+   * - ff_cold
+     - 100.8
+     - 1.68
+     -
+     -
+
+The step bench read 0.069 mV at ss_cold, because the hold now starts about 2.3 ns
+earlier, and the power bench 1.93 mW at tt.
 
 The first inverter for p1 was 1/2.5 um. It could not pull p1n against the p1
 drivers' keeper through the always-on pass gate, so p1n stayed at 0.6 to 0.7 V and
