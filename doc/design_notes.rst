@@ -780,7 +780,7 @@ the change the fft bench read SFDR 91.5 dB at ss_cold and the ripple bench 63.7 
      -
      -
 
-The step bench read 0.069 mV at ss_cold, because the hold now starts about 2.3 ns
+The step bench read 0.069 mV at ss_cold, because the hold now starts about 2.4 ns
 earlier, and the power bench 1.93 mW at tt.
 
 The first inverter for p1 was 1/2.5 um. It could not pull p1n against the p1
