@@ -73,19 +73,21 @@ signoff: gds
 datasheet: $(ENV)
 	python3 -m tubahold.datasheet --runs $(RUNS) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT))
 
-# The three configurations run side by side, the crossings on two cores, the core
-# on one and the main one on the rest, so no more runs share the machine than it
-# has cores. One after the other, the cores stood idle while the last long runs of
-# each configuration finished.
-MAIN_JOBS := $(shell n=$$(( $(JOBS) - 3 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+# The crossings and then the core run one after the other on one core, beside the
+# main configuration on the others, so no more runs share the machine than it has
+# cores. Together they hold a few long runs and end before the main configuration.
+MAIN_JOBS := $(shell n=$$(( $(JOBS) - 1 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 
 check: test size-check gds
 	mkdir -p build/logs
+	rm -f build/logs/crossings.status build/logs/core.status
 	status=0; \
-	signoff run signoff/crossings.toml -j 2 > build/logs/crossings.log 2>&1 & crossings=$$!; \
-	signoff run signoff/core.toml -j 1 > build/logs/core.log 2>&1 & core=$$!; \
+	( signoff run signoff/crossings.toml -j 1 > build/logs/crossings.log 2>&1; echo $$? > build/logs/crossings.status; \
+	  signoff run signoff/core.toml -j 1 > build/logs/core.log 2>&1; echo $$? > build/logs/core.status ) & side=$$!; \
 	signoff run $(CONFIG) -j $(MAIN_JOBS) || status=1; \
-	wait $$crossings || status=1; \
-	wait $$core || status=1; \
+	wait $$side; \
+	for lane in crossings core; do \
+		[ "$$(cat build/logs/$$lane.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
 	cat build/logs/crossings.log build/logs/core.log; \
 	exit $$status
