@@ -1,4 +1,4 @@
-"""Tester trim on the whole macro: shorted inputs, binary search of the trim pins, all in one ngspice transient."""
+"""Tester trim on the whole macro: shorted inputs, binary search of the trim pins at 1.80 V, all in one ngspice transient."""
 
 import os
 import sys
@@ -14,7 +14,7 @@ PERIOD = 1 / held.FS
 FIRST_EDGE = 20e-9
 SETTLE_CYCLES = 5  # CMFB from the operating point; reads within 4 uV of 11 cycles at tt and ss_cold
 CYCLES_PER_READ = 2  # the code changes early in p1; the second hold after it is read
-NOMINAL_SUPPLY = 1.80
+TESTER_SUPPLY = 1.80
 SUPPLY_ENDS = (1.71, 1.89)
 SUPPLY_SETTLE_CYCLES = 4  # after a supply step, before the first read at the new level
 STEP_SPAN = 8  # codes between the two reads that give the step
@@ -24,7 +24,8 @@ DECK = """tuba-hold trim at the tester
 .include cells/tuba_hold.spice
 
 * SUPPLIES
-vsupply vdd 0 {{vdd}}
+* The tester's supply; the bench alters it for the reads at the ends of the range.
+vsupply vdd 0 {supply}
 vground vss 0 0
 
 * REFERENCES
@@ -38,7 +39,7 @@ rinp vcm inp 50
 rinn vcm inn 50
 cpadp inp vss 1p
 cpadn inn vss 1p
-vclk clk_src 0 pulse(0 {{vdd}} {first_edge} 200p 200p 49.8n 100n)
+vclk clk_src 0 pulse(0 {supply} {first_edge} 200p 200p 49.8n 100n)
 rclk clk_src clk 100
 {trim_sources}
 
@@ -57,10 +58,10 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 """
 
 
-def trim_sources(code):
+def trim_sources(code, supply):
     lines = []
     for bit in reversed(range(trim.BITS)):
-        level = "{vdd}" if code >> bit & 1 else 0
+        level = supply if code >> bit & 1 else 0
         lines.append(f"vtrim{bit} trim{bit}_src 0 {level}")
         lines.append(f"rtrim{bit} trim{bit}_src trim{bit} 1k")
     return "\n".join(lines)
@@ -113,13 +114,17 @@ class Tester:
         current = self.spice.vector("i(vpin)")
         return float(np.trapezoid(current[window], time[window]) / (end - start)) * 1e6
 
-    def step_supply(self, supply, code):
-        """Steps the supply, the clock and the trim pins to a new level and lets the macro settle."""
-        self._run_to(self._change_time())
+    def set_supply(self, supply, code):
+        """Sets the supply, the clock and the trim pins to a new level at once."""
         self.vdd = supply
         self.spice.command(f"alter vsupply dc = {supply}")
         self.spice.command(f"alter @vclk[pulse] = [ 0 {supply} {FIRST_EDGE} 200p 200p 49.8n 100n ]")
         self._set_pins(code)
+
+    def step_supply(self, supply, code):
+        """Steps the supply to a new level early in p1 and lets the macro settle."""
+        self._run_to(self._change_time())
+        self.set_supply(supply, code)
         self.cycle += SUPPLY_SETTLE_CYCLES
 
 
@@ -129,7 +134,7 @@ def far_code(code):
 
 
 def supply_reads(tester, code):
-    """Offsets and steps at each end of the supply range with the code found at the nominal supply."""
+    """Offsets and steps at each end of the supply range with the code found at the tester's supply."""
     far = far_code(code)
     offsets, steps = [], []
     for supply in SUPPLY_ENDS:
@@ -150,7 +155,8 @@ def main():
     supply_cycles = len(SUPPLY_ENDS) * (SUPPLY_SETTLE_CYCLES + 2 * CYCLES_PER_READ)
     stop = FIRST_EDGE + (SETTLE_CYCLES + CYCLES_PER_READ * reads + supply_cycles + 1) * PERIOD
     deck = folder / "trim.sp"
-    text = DECK.format(first_edge=FIRST_EDGE, stop=stop, trim_sources=trim_sources(trim.MIDDLE))
+    text = DECK.format(supply=TESTER_SUPPLY, first_edge=FIRST_EDGE, stop=stop,
+                       trim_sources=trim_sources(trim.MIDDLE, TESTER_SUPPLY))
     deck.write_text(decks.compose(text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root))
 
     spice = Ngspice(folder / "ngspice.log")
@@ -158,9 +164,10 @@ def main():
         spice.command(f"set {setting}")
     spice.load(deck)
 
-    # SEARCH AT 27 C
+    # SEARCH AT 1.80 V AND 27 C
+    # Every process corner is trimmed at the tester's supply, whatever the corner's own.
     spice.command(f"option temp={TRIM_TEMP}")
-    tester = Tester(spice, vdd)
+    tester = Tester(spice, TESTER_SUPPLY)
     result = trim.search(tester.read)
     print(f"search: {result.note}")
 
@@ -172,17 +179,19 @@ def main():
         vcm_current = tester.vcm_current()
 
     # SAME CODE AT BOTH ENDS OF THE SUPPLY RANGE
-    # Only a run at the tester's own supply and temperature makes these reads.
     offsets, steps = [], []
-    if temp == TRIM_TEMP and abs(vdd - NOMINAL_SUPPLY) < 1e-6:
+    if temp == TRIM_TEMP:
         offsets, steps = supply_reads(tester, result.code)
 
-    # READ AT THE TEMPERATURE OF THIS RUN WITH THE 27 C CODE
+    # READ AT THE TEMPERATURE AND SUPPLY OF THIS RUN WITH THE 27 C CODE
+    # Set the supply, clock and pins again after the reset, because whether a reset
+    # keeps the alters of the first transient differs between ngspice versions.
     before, after = result.offset_before, result.offset_after
     if temp != TRIM_TEMP:
         spice.command(f"option temp={temp}")
         spice.command("reset")
         warm = Tester(spice, vdd)
+        warm.set_supply(vdd, result.code)
         after = warm.read(result.code)
         before = warm.read(trim.MIDDLE)
         step = trim.step_per_code([(result.code, after), (far, warm.read(far))])
