@@ -291,7 +291,9 @@ def main():
     np.savetxt(folder / "model_4096.txt", np.column_stack([np.arange(long.size), long]), fmt="%d %.9e")
     short_result = model.analyse(short, SHORT_BIN)
     long_result = model.analyse(long, LONG_BIN)
-    gap = abs(short_result.sfdr_db - transistor.sfdr_db)
+
+    # The staircase is read where the window opens, so the transistors are too.
+    gap = abs(short_result.sfdr_db - transistor.early.sfdr_db)
 
     # PARAMETERS AND SOURCES
     print("model parameters")
