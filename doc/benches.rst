@@ -64,12 +64,15 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        runs at the corner, each a deck through ngspice in a folder of its own: a
        staircase of 21 differential levels over 1.6 Vppd through the whole macro,
        one clock cycle a level, each right after its mirror level, then two reads at codes 16 and 24 with the inputs
-       at zero; the switch, ota and noise decks as they stand; the fft deck as the
-       transistor run on bin 31. The model then gives a 4096-point spectrum on bin
-       2003 with seeded noise and a 64-point one on bin 31 without noise, and the
-       spur breakdown by term
-     - sndr_db, sfdr_model_db, sfdr_transistor_db, sfdr_gap_db, and every
-       parameter with the block run that set it
+       at zero; the switch, ota, noise and clocks decks as they stand; the fft and
+       ripple decks as the transistor runs on bin 31. The model then gives a
+       4096-point spectrum on bin 2003 with seeded noise, a 64-point one on bin 31
+       without noise, the same with the ripple deck's supply tone, and the spur
+       breakdown by term
+     - sndr_db, sfdr_model_db, sfdr_transistor_open_db, sfdr_gap_db (model
+       against the transistors' read where the window opens), edge_ps_per_mv,
+       ripple_sfdr_db and ripple_sideband_dbc beside the ripple run's figures,
+       and every parameter with the block run that set it
      - 319 s
    * - residue
      - the loop bench's hold loop with a second copy of the sampling capacitors
@@ -115,9 +118,10 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
      - ``python3 -m tubahold.trim_bench``: whole macro with shorted inputs in one
        ngspice process through libngspice; the binary search of ``tubahold.trim``
        changes the trim sources inside one transient (stop, alter, resume), two
-       clock cycles a read; at tt and 1.80 V it then steps the supply to 1.71 and
-       1.89 V and reads the same code; away from 27 C it reads the 27 C code in a
-       second transient at the run's temperature
+       clock cycles a read, at 1.80 V at every corner as the tester trims; at 27 C
+       it then steps the supply to 1.71 and 1.89 V and reads the same code; away
+       from 27 C it reads the 27 C code in a second transient at the run's
+       temperature and supply
      - offset_before_mv, offset_after_mv, offset_supply_mv, code, step_mv,
        vcm_pin_ua, trim_in_range
      - 111 s

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tubahold import model
+from tubahold import model, spectrum
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "model_cases.toml").read_text())
 
@@ -23,6 +23,7 @@ def parameters(**changes):
         sampled_noise=values["sampled_noise"],
         hold_noise=values["hold_noise"],
         trim_step=values["trim_step"],
+        edge_delay=values["edge_delay"],
     )
 
 
@@ -92,6 +93,56 @@ def test_on_resistance_that_rises_with_input_gives_a_third_harmonic():
     assert -120 < model.spur_dbc(result, 3) < -60
 
 
+# SAMPLING INSTANT ON THE SUPPLY
+@pytest.mark.parametrize("n, signal_bin, tone_bin", [(64, 31, 5), (4096, 2003, 320)])
+def test_supply_tone_gives_its_timing_sidebands(n, signal_bin, tone_bin):
+    k, tone_volts = 2.56e-9, 0.02
+    params = parameters(edge_delay=k)
+    supply = model.Supply(tone_volts=tone_volts, tone_hz=tone_bin * model.FS / n)
+    result = model.analyse(model.record(params, n, signal_bin, terms=("timing",), supply=supply), signal_bin)
+
+    # phase modulation of index omega k A, each sideband half of it
+    omega = 2 * math.pi * signal_bin / n * model.FS
+    expected = 20 * math.log10(omega * k * tone_volts / 2)
+    for side in spectrum.sideband_bins(signal_bin, tone_bin, n):
+        assert result.dbc(side) == pytest.approx(expected, abs=0.05)
+    assert result.sfdr_db == pytest.approx(-expected, abs=0.05)
+
+
+def test_supply_noise_gives_its_jitter_noise():
+    k = 2.56e-9
+    supply = model.Supply(noise_density=1e-3 / math.sqrt(50e6), noise_hz=50e6)
+    assert supply.noise_rms == pytest.approx(1e-3)
+    record = model.record(parameters(edge_delay=k), 4096, 2003, terms=("timing",), supply=supply, seed=7)
+    result = model.analyse(record, 2003)
+    omega = 2 * math.pi * 2003 / 4096 * model.FS
+    assert result.sndr_db == pytest.approx(-20 * math.log10(omega * k * supply.noise_rms), abs=0.3)
+
+
+def test_quiet_supply_or_a_fixed_edge_leaves_the_record():
+    params = parameters(static=[1e-4, 0.99, 0.0, -2e-3], edge_delay=2.56e-9)
+    plain = model.record(params, 64, 31, terms=NOISELESS)
+    assert np.array_equal(plain, model.record(params, 64, 31, terms=NOISELESS, supply=model.Supply()))
+    fixed = parameters(static=[1e-4, 0.99, 0.0, -2e-3], edge_delay=0.0)
+    ripple = model.Supply(tone_volts=0.02, tone_hz=781.25e3)
+    assert np.array_equal(plain, model.record(fixed, 64, 31, terms=NOISELESS, supply=ripple))
+
+
+def test_supply_noise_leaves_the_circuit_noise_alone():
+    params = parameters(sampled_noise=100e-6)
+    quiet = model.record(params, 64, 31, terms=("noise",), seed=3)
+    noisy_supply = model.Supply(noise_density=1e-6, noise_hz=50e6)
+    both = model.record(params, 64, 31, terms=("noise",), seed=3, supply=noisy_supply)
+    assert np.array_equal(quiet, both)
+
+
+def test_record_starts_at_its_first_instant():
+    start = 1.0701e-6
+    record = model.record(parameters(), 64, 31, terms=(), start=start)
+    omega = 2 * math.pi * 31 / 64 * model.FS
+    assert np.allclose(record, model.AMPLITUDE * np.sin(omega * (start + np.arange(64) / model.FS)), atol=1e-12)
+
+
 # SETTLING
 def test_settling_slews_then_settles():
     settling = model.Settling(tau=2e-9, slew=50e6, hold_time=48e-9)
@@ -157,6 +208,23 @@ def test_non_coherent_bin_is_refused():
         model.record(parameters(), 64, 33)
 
 
+def test_negative_supply_is_refused():
+    with pytest.raises(model.ModelError, match="supply.noise_hz"):
+        model.Supply(noise_density=1e-6, noise_hz=-1.0)
+    with pytest.raises(model.ModelError, match="edge_delay"):
+        parameters(edge_delay=math.nan)
+
+
 def test_unknown_term_is_refused():
     with pytest.raises(model.ModelError, match="unknown"):
         model.record(parameters(), 64, 31, terms=("kickback",))
+
+
+def test_ripple_deck_tone_is_read_from_its_supply():
+    from tubahold.model_bench import ripple_supply, spice_number
+
+    supply = ripple_supply((Path(__file__).parent.parent / "benches" / "ripple.sp").read_text())
+    assert supply.tone_volts == pytest.approx(0.02)
+    assert supply.tone_hz == pytest.approx(781.25e3)
+    assert spice_number("2.5meg") == pytest.approx(2.5e6)
+    assert spice_number("1e-3") == pytest.approx(1e-3)

@@ -4,13 +4,17 @@ A held sample is
 
     y[n] = S(xs[n]) + g * (ns[n] + nh[n]) + step * (code - 16)
 
-where xs[n] is the differential charge sampled through the bootstrapped switches, S is the static transfer of the
-whole transistor S/H read on a staircase of DC levels, g its slope, ns and nh the sampled kT/C and hold-phase OTA noise
-(input-referred, seeded), and the last term the trim. S already holds the finite gain, the OTA's static curve, charge
-injection and the settling and slew over the real hold time, because the held output is reset in every sampling
-phase. For the spur breakdown S is split into the OTA curve (from the OTA's gain at mid swing and at full swing),
-settling and slew (from the OTA step), and the rest of the staircase, which is mostly charge injection. The split
-adds up to S, so no term is counted twice.
+where xs[n] is the differential charge sampled through the bootstrapped switches at the instant
+
+    t[n] = t0 + n / fs + k * dv(t0 + n / fs)
+
+which the supply's deviation dv from its mean (a tone, white noise or both) moves by k seconds per volt. S is the
+static transfer of the whole transistor S/H read on a staircase of DC levels, g its slope, ns and nh the sampled kT/C
+and hold-phase OTA noise (input-referred, seeded), and the last term the trim. S already holds the finite gain, the
+OTA's static curve, charge injection and the settling and slew over the real hold time, because the held output is
+reset in every sampling phase. For the spur breakdown S is split into the OTA curve (from the OTA's gain at mid swing
+and at full swing), settling and slew (from the OTA step), and the rest of the staircase, which is mostly charge
+injection. The split adds up to S, so no term is counted twice.
 """
 
 import math
@@ -23,7 +27,7 @@ from tubahold import spectrum, trim
 FS = 10e6
 AMPLITUDE = 0.8  # differential peak of 1.6 Vppd
 VCM = 0.85
-TERMS = ("tracking", "ota_curve", "settling", "static_rest", "noise", "trim")
+TERMS = ("tracking", "timing", "ota_curve", "settling", "static_rest", "noise", "trim")
 TRACK_SPAN = 12  # time constants of tracking integrated before each sampling instant
 TRACK_STEPS = 240
 
@@ -91,6 +95,31 @@ class Tracking:
 
 
 @dataclass
+class Supply:
+    """Deviation of vdd from its mean: a tone and white noise."""
+
+    tone_volts: float = 0.0  # peak
+    tone_hz: float = 0.0
+    noise_density: float = 0.0  # V/sqrt(Hz)
+    noise_hz: float = 0.0  # bandwidth of the noise
+
+    def __post_init__(self):
+        for name in ("tone_volts", "tone_hz", "noise_density", "noise_hz"):
+            if _finite(f"supply.{name}", getattr(self, name)) < 0:
+                raise ModelError(f"supply.{name} is negative")
+
+    @property
+    def noise_rms(self):
+        return self.noise_density * math.sqrt(self.noise_hz)
+
+    def deviation(self, times, rng):
+        """dv at each time. The noise is drawn afresh at each time, as white noise seen at the sampling instants."""
+        tone = self.tone_volts * np.sin(2 * math.pi * self.tone_hz * times)
+        noise = rng.normal(0, self.noise_rms, np.shape(times)) if self.noise_rms > 0 else 0.0
+        return tone + noise
+
+
+@dataclass
 class Settling:
     """Hold-phase settling from the reset output: slew, then one time constant, for the real hold time."""
 
@@ -124,6 +153,7 @@ class Parameters:
     sampled_noise: float  # sampled kT/C, V rms differential, input-referred
     hold_noise: float  # hold-phase OTA noise, V rms differential, input-referred
     trim_step: float  # held offset per trim code, V
+    edge_delay: float = 0.0  # sampling instant's shift per volt of vdd, s/V; positive is later
     sources: dict = field(default_factory=dict)  # block run behind each parameter
 
     def __post_init__(self):
@@ -137,6 +167,7 @@ class Parameters:
                 raise ModelError(f"parameter {name} is negative")
         if _finite("trim_step", self.trim_step) == 0:
             raise ModelError("a trim step of zero cannot trim")
+        _finite("edge_delay", self.edge_delay)
 
     @property
     def offset(self):
@@ -187,23 +218,34 @@ def coherent_frequency(n, signal_bin, fs=FS):
     return signal_bin * fs / n
 
 
-def record(params, n, signal_bin, terms=TERMS, seed=1, amplitude=AMPLITUDE, fs=FS, phase=0.0):
-    """n held samples of a full-scale sine on signal_bin with the chosen terms, in V differential."""
+def record(params, n, signal_bin, terms=TERMS, seed=1, amplitude=AMPLITUDE, fs=FS, phase=0.0, start=0.0, supply=None):
+    """n held samples of a full-scale sine on signal_bin with the chosen terms, in V differential.
+
+    The first sampling instant is at start, on the same time axis as the input and the supply.
+    """
     unknown = set(terms) - set(TERMS)
     if unknown:
         raise ModelError(f"unknown model terms {sorted(unknown)}")
     frequency = coherent_frequency(n, signal_bin, fs)
-    times = np.arange(n) / fs
+    times = start + np.arange(n) / fs
     omega = 2 * math.pi * frequency
 
     def wave(t):
         return amplitude * np.sin(omega * t + phase)
 
+    # SAMPLING INSTANTS
+    # The supply noise has a generator of its own, so the circuit's noise does not
+    # change when a supply is added.
+    instants = times
+    if "timing" in terms and supply is not None:
+        dv = supply.deviation(times, np.random.default_rng([seed, 1]))
+        instants = times + params.edge_delay * dv
+
     # SAMPLED CHARGE
-    sampled = wave(times)
+    sampled = wave(instants)
     if "tracking" in terms:
-        positive = params.tracking.sampled(lambda t: VCM + wave(t) / 2, times)
-        negative = params.tracking.sampled(lambda t: VCM - wave(t) / 2, times)
+        positive = params.tracking.sampled(lambda t: VCM + wave(t) / 2, instants)
+        negative = params.tracking.sampled(lambda t: VCM - wave(t) / 2, instants)
         sampled = positive - negative
 
     # HELD OUTPUT
@@ -233,7 +275,7 @@ def breakdown(params, n, signal_bin, **options):
     """Spectrum of each term on its own, over the ideal line of the staircase's slope."""
     result = {}
     for term in TERMS:
-        if term in ("noise", "trim"):
+        if term in ("timing", "noise", "trim"):
             continue
         result[term] = analyse(record(params, n, signal_bin, terms=(term,), **options), signal_bin)
     return result

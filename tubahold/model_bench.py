@@ -30,6 +30,8 @@ SHORT_RECORD, SHORT_BIN = 64, 31
 LONG_RECORD, LONG_BIN = 4096, 2003
 NOISE_SEED = 2003
 NOISE_TEMP = 85  # as the noise row; at -40 C the sampling switch's DC gate falls below the noise bench's guard
+SECONDS_PER_VOLT = 1e-12 / 1e-3  # one ps/mV
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 STAIRCASE = """tuba-hold static staircase
 .include cells/core.spice
@@ -222,6 +224,21 @@ def step_constants(where):
     return slew, tau
 
 
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def ripple_supply(text):
+    """The supply tone of the ripple deck, its sin(centre peak frequency ...) on vsupply."""
+    match = re.search(r"^vsupply\s+vdd\s+\S+\s+sin\(\s*\S+\s+(\S+)\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise BenchError("ripple: no sine on vsupply")
+    return model.Supply(tone_volts=spice_number(match.group(1)), tone_hz=spice_number(match.group(2)))
+
+
 # MODEL
 
 def fit_static(levels, values):
@@ -257,6 +274,10 @@ def main():
     beta = need(noise, "beta", "noise")
     capacitance = need(noise, "cs_pf", "noise") * 1e-12
 
+    clocks, _ = simulate(folder, "clocks", (root / "benches/clocks.sp").read_text())
+    edge_ps_per_mv = need(clocks, "edge_signed_ps_per_mv", "clocks")
+    sampling_delay = need(clocks, "sampling_delay_ps", "clocks") * 1e-12
+
     # PARAMETERS
     static, fit_residue = fit_static(LEVELS, stairs)
     params = model.Parameters(
@@ -269,12 +290,14 @@ def main():
         sampled_noise=need(noise, "sampled_uv", "noise") * 1e-6,
         hold_noise=need(noise, "hold_uv", "noise") * 1e-6,
         trim_step=(offset_24 - offset_16) / (STEP_CODE - trim.MIDDLE),
+        edge_delay=edge_ps_per_mv * SECONDS_PER_VOLT,
         sources={
             "static": "staircase: whole macro, 21 levels over 1.6 Vppd at code 16, each after one of opposite sign",
             "offset and trim step": f"staircase: held output at zero input, codes {trim.MIDDLE} and {STEP_CODE}",
             "on-resistance": "switch bench: ramp through the bootstrapped switch; top-plate switch at vcmi",
             "OTA gain and step": "ota bench: gain at mid and full swing, full-scale step",
             "beta, Cs and noise": f"noise bench at {NOISE_TEMP} C: .noise of the hold and sampling configurations (an estimate)",
+            "sampling instant against vdd": "clocks bench: p1a's falling edge before and after a 20 mV supply step",
         },
     )
 
@@ -283,6 +306,14 @@ def main():
     transistor = held.fft_run(where, vdd)
     early = np.interp(transistor.chosen, transistor.time, transistor.wave["outp"] - transistor.wave["outn"])
     np.savetxt(folder / "transistor_64.txt", np.column_stack([np.arange(early.size), early]), fmt="%d %.9e")
+
+    # TRANSISTOR RUN WITH THE SUPPLY TONE
+    ripple_text = (root / "benches/ripple.sp").read_text()
+    supply = ripple_supply(ripple_text)
+    tone_bin = spectrum.coherent_bin(supply.tone_hz, held.FS, SHORT_RECORD)
+    sidebands = spectrum.sideband_bins(SHORT_BIN, tone_bin, SHORT_RECORD)
+    _, where = simulate(folder, "ripple", ripple_text)
+    ripple = held.fft_run(where, vdd, {"ripple": tone_bin})
 
     # MODEL SPECTRA
     short = model.record(params, SHORT_RECORD, SHORT_BIN, terms=[t for t in model.TERMS if t != "noise"])
@@ -294,6 +325,15 @@ def main():
 
     # The staircase is read where the window opens, so the transistors are too.
     gap = abs(short_result.sfdr_db - transistor.early.sfdr_db)
+
+    # MODEL WITH THE SUPPLY TONE
+    # Its record starts where the ripple run took its first sample: p1a falls the
+    # clock path's delay after clk falls, half a period before the hold ends.
+    first_instant = ripple.chosen[0] + held.LEAD - PERIOD / 2 + sampling_delay
+    rippled = model.record(params, SHORT_RECORD, SHORT_BIN, terms=[t for t in model.TERMS if t != "noise"],
+                           start=first_instant, supply=supply)
+    np.savetxt(folder / "model_ripple_64.txt", np.column_stack([np.arange(rippled.size), rippled]), fmt="%d %.9e")
+    ripple_result = spectrum.analyse(rippled, SHORT_RECORD, held.FS, SHORT_BIN, tones={"ripple": tone_bin})
 
     # PARAMETERS AND SOURCES
     print("model parameters")
@@ -319,6 +359,9 @@ def main():
     print(f"sampled_uv = {params.sampled_noise * 1e6:.3f}")
     print(f"hold_uv = {params.hold_noise * 1e6:.3f}")
     print(f"ktc_uv = {need(noise, 'sampled_ktc_uv', 'noise'):.3f}")
+    print(f"edge_ps_per_mv = {abs(edge_ps_per_mv):.4f}")
+    print(f"edge_signed_ps_per_mv = {edge_ps_per_mv:.4f}")
+    print(f"sampling_delay_ps = {sampling_delay * 1e12:.2f}")
 
     # SPUR BREAKDOWN BY TERM
     print(f"spur breakdown, {LONG_RECORD} points on bin {LONG_BIN}, each term alone over the staircase's line")
@@ -335,6 +378,13 @@ def main():
     print(transistor.early.table(6))
     print(f"transistors, {SHORT_RECORD} points on bin {SHORT_BIN}, read where the window closes")
     print(transistor.late.table(6))
+    tone = f"{2 * supply.tone_volts * 1e3:g} mVpp at {supply.tone_hz / 1e3:g} kHz on vdd"
+    print(f"model, {SHORT_RECORD} points on bin {SHORT_BIN}, without noise, {tone}")
+    print(ripple_result.table(6))
+    print(f"transistors, {SHORT_RECORD} points on bin {SHORT_BIN}, {tone}, read where the window opens")
+    print(ripple.early.table(6))
+    print(f"transistors, {SHORT_RECORD} points on bin {SHORT_BIN}, {tone}, read where the window closes")
+    print(ripple.late.table(6))
 
     print(f"sndr_db = {long_result.sndr_db:.3f}")
     print(f"sfdr_4096_db = {long_result.sfdr_db:.3f}")
@@ -343,6 +393,13 @@ def main():
     print(f"sfdr_transistor_close_db = {transistor.late.sfdr_db:.3f}")
     print(f"sfdr_transistor_db = {transistor.sfdr_db:.3f}")
     print(f"sfdr_gap_db = {gap:.3f}")
+    print(f"ripple_sfdr_db = {ripple_result.sfdr_db:.3f}")
+    print(f"ripple_sideband_dbc = {max(ripple_result.dbc(side) for side in sidebands):.3f}")
+    print(f"ripple_transistor_sfdr_open_db = {ripple.early.sfdr_db:.3f}")
+    print(f"ripple_transistor_sideband_open_dbc = {max(ripple.early.dbc(side) for side in sidebands):.3f}")
+    print(f"ripple_transistor_sfdr_db = {ripple.sfdr_db:.3f}")
+    reads = (ripple.early, ripple.late)
+    print(f"ripple_transistor_sideband_dbc = {max(read.dbc(side) for read in reads for side in sidebands):.3f}")
     return 0
 
 

@@ -15,6 +15,7 @@ hold_time = 48e-9
 sampled_noise = 0.0
 hold_noise = 0.0
 trim_step = 0.7e-3
+edge_delay = 0.0
 
 [[gain]]
 slope = 0.99
