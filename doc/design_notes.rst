@@ -439,17 +439,22 @@ Error-and-noise model
 .. code-block:: text
 
    y[n] = S(xs[n]) + g (ns[n] + nh[n]) + step (code - 16)
+   t[n] = t0 + n / fs + k dvdd(t0 + n / fs)
 
 Here xs is the differential charge that each side's bottom plate holds when p1a
-falls. It is found by integrating each side's tracking, dv/dt = (vin - v) / tau(v)
-with tau = (50 ohm + Ron(v) + Rtop) Cs, over twelve time constants before the
-sampling instant. S is the static transfer of the whole macro, a seventh-order
-polynomial through a staircase of 21 differential levels over 1.6 Vppd, each
-visited right after its mirror level as near half the sample rate, read where
-the next stage's window opens. g is its slope. ns and nh are the sampled kT/C and the
-hold-phase OTA noise, input-referred, drawn from a seeded generator. The last term
-is the trim, with the code that the tester's binary search of ``tubahold.trim``
-finds on the model's own offset, each read carrying one held sample's noise.
+falls, at t[n]. k is the sampling edge's delay per volt of supply and dvdd the
+supply's deviation from its mean, a tone, white noise or both. A tone gives the
+timing sidebands on the signal, and white noise of rms sigma_v gives each sample its
+own timing error k sigma_v, so a record carries its jitter noise. xs is found by
+integrating each side's tracking, dv/dt = (vin - v) / tau(v) with tau = (50 ohm +
+Ron(v) + Rtop) Cs, over twelve time constants before the sampling instant. S is the
+static transfer of the whole macro, a seventh-order polynomial through a staircase
+of 21 differential levels over 1.6 Vppd, each visited right after its mirror level
+as near half the sample rate, read where the next stage's window opens. g is its
+slope. ns and nh are the sampled kT/C and the hold-phase OTA noise, input-referred,
+drawn from a seeded generator. The last term is the trim, with the code that the
+tester's binary search of ``tubahold.trim`` finds on the model's own offset, each
+read carrying one held sample's noise.
 
 The staircase holds finite gain, the OTA's static curve, charge injection and the
 settling and slew over the real hold time in one curve. The held output is reset in
@@ -485,15 +490,22 @@ Every parameter comes from a run that the model bench makes at its own corner.
        tail)
    * - Cs, beta, sampled and hold noise
      - noise bench at 85 C, an estimate from ``.noise``
+   * - k, and the delay from clk falling to p1a falling
+     - clocks deck (20 mV supply step at 300 ns, p1a's fall before and after)
 
 The noise terms are taken at 85 C at every corner, as the noise row is judged, so
 the model's SNDR at the cooler corners is pessimistic by up to 1.9 dB. The model
-bench's own transistor run is the fft deck, on the same schematic cells, read where
-the window opens. The model bench places the core's cells from the schematic,
-because it runs at four corners twice in each CI run (once more for its planted
-fault) and the fft deck is much slower on the extraction: 168 s at tt on the
-schematic on an idle machine, against 452 s on the extraction in the CI run of
-12d9332 with eight runs sharing the cores.
+bench's own transistor run is the fft deck, on the same schematic cells.
+model_agreement holds the model's SFDR against that run's read where the window
+opens, where the staircase is read too, and the bench prints the worse of both reads
+beside it. The clocks deck runs inside the model bench at its corner, so k follows
+the clock generator as it stands. The bench also runs the ripple deck (40 mVpp at
+781.25 kHz on vdd, bin 5 of 64) and gives the model the same tone, with its record
+starting at the ripple run's first sampling instant. The model bench places the
+core's cells from the schematic, because it runs at four corners twice in each CI
+run (once more for its planted fault) and the fft deck is much slower on the
+extraction: 168 s at tt on the schematic on an idle machine, against 452 s on the
+extraction in the CI run of 12d9332 with eight runs sharing the cores.
 
 The clean-clone ``.ci/run`` of 70828ef read at each corner (transistor SFDR the worse
 of the two reads):

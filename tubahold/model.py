@@ -6,9 +6,9 @@ A held sample is
 
 where xs[n] is the differential charge sampled through the bootstrapped switches at the instant
 
-    t[n] = t0 + n / fs + k * dv(t0 + n / fs)
+    t[n] = t0 + n / fs + k * dvdd(t0 + n / fs)
 
-which the supply's deviation dv from its mean (a tone, white noise or both) moves by k seconds per volt. S is the
+which the supply's deviation dvdd from its mean (a tone, white noise or both) moves by k seconds per volt. S is the
 static transfer of the whole transistor S/H read on a staircase of DC levels, g its slope, ns and nh the sampled kT/C
 and hold-phase OTA noise (input-referred, seeded), and the last term the trim. S already holds the finite gain, the
 OTA's static curve, charge injection and the settling and slew over the real hold time, because the held output is
@@ -113,7 +113,7 @@ class Supply:
         return self.noise_density * math.sqrt(self.noise_hz)
 
     def deviation(self, times, rng):
-        """dv at each time. The noise is drawn afresh at each time, as white noise seen at the sampling instants."""
+        """dvdd at each time. The noise is drawn afresh at each time, as white noise seen at the sampling instants."""
         tone = self.tone_volts * np.sin(2 * math.pi * self.tone_hz * times)
         noise = rng.normal(0, self.noise_rms, np.shape(times)) if self.noise_rms > 0 else 0.0
         return tone + noise
@@ -238,8 +238,8 @@ def record(params, n, signal_bin, terms=TERMS, seed=1, amplitude=AMPLITUDE, fs=F
     # change when a supply is added.
     instants = times
     if "timing" in terms and supply is not None:
-        dv = supply.deviation(times, np.random.default_rng([seed, 1]))
-        instants = times + params.edge_delay * dv
+        dvdd = supply.deviation(times, np.random.default_rng([seed, 1]))
+        instants = times + params.edge_delay * dvdd
 
     # SAMPLED CHARGE
     sampled = wave(instants)
