@@ -283,3 +283,42 @@ to the runs named there.
        items written again from the clean-clone run of this change
      - test_changed_command_bench_makes_the_run_stale; the datasheet's results
        and open items
+
+Findings on the design for the application
+------------------------------------------
+
+The finished design was read once more for its use beside a SerDes and in the
+1.5-bit residue stage (findings H1 to H4). The rows below are those of the trim
+bench and the model. "Now" means the ``signoff sim`` runs of 2026-12-26 named in
+the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and state now
+   * - H3
+     - The trim bench searched at the corner's own supply (1.71 V at ss_cold,
+       1.89 V at ff_hot), while the tester trims at 1.80 V, and the reads at 1.71
+       and 1.89 V ran at tt only, so a part of the ss or ff process trimmed as the
+       datasheet says was never simulated.
+     - degrades margin (coverage)
+     - the search runs at 1.80 V at every corner, then the same code is read at
+       1.71 and 1.89 V; away from 27 C the code is read at the run's own
+       temperature and supply
+     - row offset_supply at tt, ss_cold and ff_hot over eight mismatch samples,
+       met at 0.316, 0.377 and 0.302 mV, with offset_trimmed at 1.80 V 0.295,
+       0.323 and 0.259 mV (``signoff sim ... trim --samples 8 --at temp=27`` on
+       commit 06915c9)
+   * - H4
+     - model_agreement held the model's read where the window opens against the
+       worse of the transistor circuit's two reads.
+     - misleads (minor)
+     - both where the window opens, where the model's staircase is read; the
+       bench still prints the transistors' worse read beside it
+     - row model_agreement, 0.635 dB at tt and 0.874 dB at ss_cold (``signoff sim``
+       of the model bench on commit 154bd33)

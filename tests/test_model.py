@@ -111,7 +111,7 @@ def test_supply_tone_gives_its_timing_sidebands(n, signal_bin, tone_bin):
 
 def test_supply_noise_gives_its_jitter_noise():
     k = 2.56e-9
-    supply = model.Supply(noise_density=1e-3 / math.sqrt(50e6), noise_hz=50e6)
+    supply = model.Supply(noise_density=1e-3 / math.sqrt(50e6), noise_bandwidth=50e6)
     assert supply.noise_rms == pytest.approx(1e-3)
     record = model.record(parameters(edge_delay=k), 4096, 2003, terms=("timing",), supply=supply, seed=7)
     result = model.analyse(record, 2003)
@@ -131,7 +131,7 @@ def test_quiet_supply_or_a_fixed_edge_leaves_the_record():
 def test_supply_noise_leaves_the_circuit_noise_alone():
     params = parameters(sampled_noise=100e-6)
     quiet = model.record(params, 64, 31, terms=("noise",), seed=3)
-    noisy_supply = model.Supply(noise_density=1e-6, noise_hz=50e6)
+    noisy_supply = model.Supply(noise_density=1e-6, noise_bandwidth=50e6)
     both = model.record(params, 64, 31, terms=("noise",), seed=3, supply=noisy_supply)
     assert np.array_equal(quiet, both)
 
@@ -209,8 +209,8 @@ def test_non_coherent_bin_is_refused():
 
 
 def test_negative_supply_is_refused():
-    with pytest.raises(model.ModelError, match="supply.noise_hz"):
-        model.Supply(noise_density=1e-6, noise_hz=-1.0)
+    with pytest.raises(model.ModelError, match="supply.noise_bandwidth"):
+        model.Supply(noise_density=1e-6, noise_bandwidth=-1.0)
     with pytest.raises(model.ModelError, match="edge_delay"):
         parameters(edge_delay=math.nan)
 

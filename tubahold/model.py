@@ -101,16 +101,16 @@ class Supply:
     tone_volts: float = 0.0  # peak
     tone_hz: float = 0.0
     noise_density: float = 0.0  # V/sqrt(Hz)
-    noise_hz: float = 0.0  # bandwidth of the noise
+    noise_bandwidth: float = 0.0  # Hz
 
     def __post_init__(self):
-        for name in ("tone_volts", "tone_hz", "noise_density", "noise_hz"):
+        for name in ("tone_volts", "tone_hz", "noise_density", "noise_bandwidth"):
             if _finite(f"supply.{name}", getattr(self, name)) < 0:
                 raise ModelError(f"supply.{name} is negative")
 
     @property
     def noise_rms(self):
-        return self.noise_density * math.sqrt(self.noise_hz)
+        return self.noise_density * math.sqrt(self.noise_bandwidth)
 
     def deviation(self, times, rng):
         """dvdd at each time. The noise is drawn afresh at each time, as white noise seen at the sampling instants."""
