@@ -134,6 +134,10 @@ tt took 358 s in the same run. That ``.ci/run`` took 29 minutes (199 CPU minutes
 setup and tests 1.2 minutes, then tubahold 28 (its rows 22, its two planted faults 6),
 with crossings (12 minutes on two cores) and core (7 minutes on one) beside it.
 
+The model bench's clocks and ripple runs came after that run. ``signoff sim`` of the
+model bench at tt on 2026-12-26 (commit 154bd33) took 535 s on a shared machine, of
+which the clocks deck took 76 s and the ripple deck 161 s.
+
 The ``.ci/run`` of 12d9332, with the configurations one after the other on every
 core, took 34 minutes (166 CPU minutes) before the model, residue and crossing noise
 benches were added and the trim bench moved to the extracted core.
