@@ -30,7 +30,7 @@ SHORT_RECORD, SHORT_BIN = 64, 31
 LONG_RECORD, LONG_BIN = 4096, 2003
 NOISE_SEED = 2003
 NOISE_TEMP = 85  # as the noise row; at -40 C the sampling switch's DC gate falls below the noise bench's guard
-SECONDS_PER_VOLT = 1e-12 / 1e-3  # one ps/mV
+PS_PER_MV = 1e-12 / 1e-3  # in s/V
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 STAIRCASE = """tuba-hold static staircase
@@ -290,7 +290,7 @@ def main():
         sampled_noise=need(noise, "sampled_uv", "noise") * 1e-6,
         hold_noise=need(noise, "hold_uv", "noise") * 1e-6,
         trim_step=(offset_24 - offset_16) / (STEP_CODE - trim.MIDDLE),
-        edge_delay=edge_ps_per_mv * SECONDS_PER_VOLT,
+        edge_delay=edge_ps_per_mv * PS_PER_MV,
         sources={
             "static": "staircase: whole macro, 21 levels over 1.6 Vppd at code 16, each after one of opposite sign",
             "offset and trim step": f"staircase: held output at zero input, codes {trim.MIDDLE} and {STEP_CODE}",
