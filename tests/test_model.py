@@ -109,6 +109,26 @@ def test_supply_tone_gives_its_timing_sidebands(n, signal_bin, tone_bin):
     assert result.sfdr_db == pytest.approx(-expected, abs=0.05)
 
 
+def test_on_resistance_on_the_supply_moves_the_instant_by_its_lag():
+    ohms_per_volt, tone_volts = -75.0, 0.02
+    params = parameters()
+    params.tracking.ohms_per_volt = ohms_per_volt
+    supply = model.Supply(tone_volts=tone_volts, tone_hz=781.25e3)
+    result = model.analyse(model.record(params, 64, 31, terms=("tracking", "timing"), supply=supply), 31)
+
+    # the lag tau = R Cs shrinks as the supply rises, as a later instant would
+    omega = 2 * math.pi * 31 / 64 * model.FS
+    lag_per_volt = params.tracking.capacitance * ohms_per_volt
+    expected = 20 * math.log10(omega * abs(lag_per_volt) * tone_volts / 2)
+    for side in spectrum.sideband_bins(31, 5, 64):
+        assert result.dbc(side) == pytest.approx(expected, abs=0.1)
+
+    # an edge that moves by the same amount the other way cancels it
+    params.edge_delay = lag_per_volt
+    cancelled = model.analyse(model.record(params, 64, 31, terms=("tracking", "timing"), supply=supply), 31)
+    assert all(cancelled.dbc(side) < expected - 40 for side in spectrum.sideband_bins(31, 5, 64))
+
+
 def test_supply_noise_gives_its_jitter_noise():
     k = 2.56e-9
     supply = model.Supply(noise_density=1e-3 / math.sqrt(50e6), noise_bandwidth=50e6)

@@ -58,6 +58,7 @@ class Tracking:
     ohms: np.ndarray  # bootstrapped switch on-resistance at those levels
     series_ohms: float  # source and top-plate switch
     capacitance: float  # sampling capacitor, F
+    ohms_per_volt: float = 0.0  # change of both switches' on-resistance with the supply
 
     def __post_init__(self):
         self.volts = _finite("tracking.volts", self.volts)
@@ -66,22 +67,27 @@ class Tracking:
             raise ModelError("tracking needs an on-resistance curve of rising levels, one resistance per level")
         _finite("tracking.series_ohms", self.series_ohms)
         _positive("tracking.capacitance", self.capacitance)
+        _finite("tracking.ohms_per_volt", self.ohms_per_volt)
 
-    def tau(self, volts):
-        return (np.interp(volts, self.volts, self.ohms) + self.series_ohms) * self.capacitance
+    def tau(self, volts, dvdd=0.0):
+        ohms = np.interp(volts, self.volts, self.ohms) + self.series_ohms + self.ohms_per_volt * dvdd
+        return ohms * self.capacitance
 
-    def sampled(self, side, times):
-        """The bottom plate at each sampling instant, for one side's input waveform side(t)."""
+    def sampled(self, side, times, dvdd=0.0):
+        """The bottom plate at each sampling instant, for one side's input waveform side(t).
+
+        dvdd is the supply's deviation over the tracking before each instant.
+        """
         tau_max = float(np.max(self.tau(self.volts)))
         start = times - TRACK_SPAN * tau_max
         dt = (times - start) / TRACK_STEPS
 
         # first-order lag as the starting state, so the start-up transient is short
         slope = (side(start + 1e-12) - side(start - 1e-12)) / 2e-12
-        volts = side(start) - self.tau(side(start)) * slope
+        volts = side(start) - self.tau(side(start), dvdd) * slope
 
         def rate(t, v):
-            return (side(t) - v) / self.tau(v)
+            return (side(t) - v) / self.tau(v, dvdd)
 
         t = start
         for _ in range(TRACK_STEPS):
@@ -236,16 +242,16 @@ def record(params, n, signal_bin, terms=TERMS, seed=1, amplitude=AMPLITUDE, fs=F
     # SAMPLING INSTANTS
     # The supply noise has a generator of its own, so the circuit's noise does not
     # change when a supply is added.
-    instants = times
+    dvdd = np.zeros(n)
     if "timing" in terms and supply is not None:
         dvdd = supply.deviation(times, np.random.default_rng([seed, 1]))
-        instants = times + params.edge_delay * dvdd
+    instants = times + params.edge_delay * dvdd
 
     # SAMPLED CHARGE
     sampled = wave(instants)
     if "tracking" in terms:
-        positive = params.tracking.sampled(lambda t: VCM + wave(t) / 2, instants)
-        negative = params.tracking.sampled(lambda t: VCM - wave(t) / 2, instants)
+        positive = params.tracking.sampled(lambda t: VCM + wave(t) / 2, instants, dvdd)
+        negative = params.tracking.sampled(lambda t: VCM - wave(t) / 2, instants, dvdd)
         sampled = positive - negative
 
     # HELD OUTPUT

@@ -30,6 +30,7 @@ SHORT_RECORD, SHORT_BIN = 64, 31
 LONG_RECORD, LONG_BIN = 4096, 2003
 NOISE_SEED = 2003
 NOISE_TEMP = 85  # as the noise row; at -40 C the sampling switch's DC gate falls below the noise bench's guard
+SUPPLY_STEP = 0.02  # V, towards the middle of the supply range, as the clocks bench steps
 PS_PER_MV = 1e-12 / 1e-3  # in s/V
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -103,12 +104,21 @@ def spice_environment(folder):
     return {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
 
 
-def simulate(folder, name, text):
-    """Run one deck in its own subfolder; returns the printed figures and the subfolder."""
+def simulate(folder, name, text, supply=None):
+    """Run one deck in its own subfolder, at the corner's supply or the one given; returns the printed figures and
+    the subfolder."""
     where = folder / name
     where.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    if supply is not None:
+        corner, count = re.subn(r"^\.param\s+vdd\s*=.*$", f".param vdd={supply}", header.read_text(),
+                                flags=re.IGNORECASE | re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"{name}: the corner's header sets vdd {count} times, not once")
+        header = where / "header.spice"
+        header.write_text(corner)
     deck = where / "run.sp"
-    deck.write_text(decks.compose(text, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd()))
+    deck.write_text(decks.compose(text, header, os.environ["SIGNOFF_NETLIST"], Path.cwd()))
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, env=spice_environment(where), text=True,
                               capture_output=True, timeout=MINUTES * 60)
@@ -260,9 +270,18 @@ def main():
     _, where = simulate(folder, "staircase", text)
     stairs, offset_16, offset_24, hold_time = staircase_reads(where, vdd, cycles)
 
-    switch, where = simulate(folder, "switch", (root / "benches/switch.sp").read_text())
+    switch_text = (root / "benches/switch.sp").read_text()
+    switch, where = simulate(folder, "switch", switch_text)
     ron_volts, ron_ohms = switch_curve(where)
     top_ohms = need(switch, "ron_top_ohm", "switch")
+
+    # Both switches' gates swing to vdd, so their on-resistance falls as it rises.
+    stepped_supply = vdd - SUPPLY_STEP if vdd > 1.8 else vdd + SUPPLY_STEP
+    stepped, where = simulate(folder, "switch_stepped", switch_text, supply=stepped_supply)
+    stepped_volts, stepped_ohms = switch_curve(where)
+    ron_change = np.interp(model.VCM, stepped_volts, stepped_ohms) - np.interp(model.VCM, ron_volts, ron_ohms)
+    top_change = need(stepped, "ron_top_ohm", "switch_stepped") - top_ohms
+    ohms_per_volt = (ron_change + top_change) / (stepped_supply - vdd)
 
     ota, where = simulate(folder, "ota", (root / "benches/ota.sp").read_text())
     slew, tau = step_constants(where)
@@ -285,7 +304,7 @@ def main():
         gain_mid=gain_mid,
         gain_swing=gain_swing,
         beta=beta,
-        tracking=model.Tracking(ron_volts, ron_ohms, SOURCE_OHMS + top_ohms, capacitance),
+        tracking=model.Tracking(ron_volts, ron_ohms, SOURCE_OHMS + top_ohms, capacitance, ohms_per_volt),
         settling=model.Settling(tau, slew, hold_time),
         sampled_noise=need(noise, "sampled_uv", "noise") * 1e-6,
         hold_noise=need(noise, "hold_uv", "noise") * 1e-6,
@@ -295,6 +314,7 @@ def main():
             "static": "staircase: whole macro, 21 levels over 1.6 Vppd at code 16, each after one of opposite sign",
             "offset and trim step": f"staircase: held output at zero input, codes {trim.MIDDLE} and {STEP_CODE}",
             "on-resistance": "switch bench: ramp through the bootstrapped switch; top-plate switch at vcmi",
+            "on-resistance against vdd": f"switch bench again at {stepped_supply:.2f} V, both switches at vcm",
             "OTA gain and step": "ota bench: gain at mid and full swing, full-scale step",
             "beta, Cs and noise": f"noise bench at {NOISE_TEMP} C: .noise of the hold and sampling configurations (an estimate)",
             "sampling instant against vdd": "clocks bench: p1a's falling edge before and after a 20 mV supply step",
@@ -362,6 +382,8 @@ def main():
     print(f"edge_ps_per_mv = {abs(edge_ps_per_mv):.4f}")
     print(f"edge_signed_ps_per_mv = {edge_ps_per_mv:.4f}")
     print(f"sampling_delay_ps = {sampling_delay * 1e12:.2f}")
+    print(f"ron_ohm_per_mv = {ohms_per_volt * 1e-3:.5f}")
+    print(f"lag_ps_per_mv = {capacitance * ohms_per_volt / PS_PER_MV:.4f}")
 
     # SPUR BREAKDOWN BY TERM
     print(f"spur breakdown, {LONG_RECORD} points on bin {LONG_BIN}, each term alone over the staircase's line")
