@@ -8,13 +8,15 @@ where xs[n] is the differential charge sampled through the bootstrapped switches
 
     t[n] = t0 + n / fs + k * dvdd(t0 + n / fs)
 
-which the supply's deviation dvdd from its mean (a tone, white noise or both) moves by k seconds per volt. S is the
-static transfer of the whole transistor S/H read on a staircase of DC levels, g its slope, ns and nh the sampled kT/C
-and hold-phase OTA noise (input-referred, seeded), and the last term the trim. S already holds the finite gain, the
-OTA's static curve, charge injection and the settling and slew over the real hold time, because the held output is
-reset in every sampling phase. For the spur breakdown S is split into the OTA curve (from the OTA's gain at mid swing
-and at full swing), settling and slew (from the OTA step), and the rest of the staircase, which is mostly charge
-injection. The split adds up to S, so no term is counted twice.
+which the supply's deviation dvdd from its mean (a tone, white noise or both) moves by k seconds per volt. Each side
+tracks its input with the time constant tau = (Rsource + Ron(v) + Rtop + r * dvdd) * Cs, whose switches conduct
+better as the supply rises (r < 0), which shortens the lag and so also moves the instant. S is the static transfer of
+the whole transistor S/H read on a staircase of DC levels, g its slope, ns and nh the sampled kT/C and hold-phase OTA
+noise (input-referred, seeded), and the last term the trim. S already holds the finite gain, the OTA's static curve,
+charge injection and the settling and slew over the real hold time, because the held output is reset in every
+sampling phase. For the spur breakdown S is split into the OTA curve (from the OTA's gain at mid swing and at full
+swing), settling and slew (from the OTA step), and the rest of the staircase, which is mostly charge injection. The
+split adds up to S, so no term is counted twice.
 """
 
 import math
