@@ -64,7 +64,8 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        runs at the corner, each a deck through ngspice in a folder of its own: a
        staircase of 21 differential levels over 1.6 Vppd through the whole macro,
        one clock cycle a level, each right after its mirror level, then two reads at codes 16 and 24 with the inputs
-       at zero; the switch, ota, noise and clocks decks as they stand; the fft and
+       at zero; the switch, ota, noise and clocks decks as they stand, and the switch
+       deck again with vdd 20 mV towards the middle of its range; the fft and
        ripple decks as the transistor runs on bin 31. The model then gives a
        4096-point spectrum on bin 2003 with seeded noise, a 64-point one on bin 31
        without noise, the same with the ripple deck's supply tone, and the spur

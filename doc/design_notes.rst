@@ -443,20 +443,20 @@ Error-and-noise model
    tau  = (50 ohm + Ron(v) + Rtop + r dvdd) Cs
 
 Here xs is the differential charge that each side's bottom plate holds when p1a
-falls, at t[n]. k is the sampling edge's delay per volt of supply and dvdd the
-supply's deviation from its mean, a tone, white noise or both. A tone gives the
-timing sidebands on the signal, and white noise of rms sigma_v gives each sample its
-own timing error k sigma_v, so a record carries its jitter noise. xs is found by
-integrating each side's tracking, dv/dt = (vin - v) / tau(v), over twelve time
-constants before the sampling instant. The gates of the bootstrapped switch and the
-top-plate switch both swing to vdd, so r, the change of their on-resistance with the
-supply, is negative. A higher supply then shortens the lag by |r| Cs dvdd and moves
-the sample later, against k. S is the static transfer of the whole macro, a
-seventh-order polynomial through a staircase of 21 differential levels over 1.6
-Vppd, each visited right after its mirror level as near half the sample rate, read
-where the next stage's window opens. g is its slope. ns and nh are the sampled kT/C
-and the hold-phase OTA noise, input-referred, drawn from a seeded generator. The
-last term is the trim, with the code that the tester's binary search of
+falls, at t[n]. It is found by integrating each side's tracking, dv/dt = (vin - v) /
+tau(v), over twelve time constants before the sampling instant. k is the sampling
+edge's delay per volt of supply and dvdd the supply's deviation from its mean, a
+tone, white noise or both. The gates of the bootstrapped switch and the top-plate
+switch both swing to vdd, so r, the change of their on-resistance with the supply,
+is negative. A higher supply then shortens the lag by |r| Cs dvdd and moves the
+sample later, against k. A tone gives the timing sidebands on the signal, and white
+noise of rms sigma_v gives each sample its own timing error of about (k - r Cs)
+sigma_v, so a record carries its jitter noise. S is the static transfer of the whole
+macro, a seventh-order polynomial through a staircase of 21 differential levels over
+1.6 Vppd, each visited right after its mirror level as near half the sample rate,
+read where the next stage's window opens. g is its slope. ns and nh are the sampled
+kT/C and the hold-phase OTA noise, input-referred, drawn from a seeded generator.
+The last term is the trim, with the code that the tester's binary search of
 ``tubahold.trim`` finds on the model's own offset, each read carrying one held
 sample's noise.
 
