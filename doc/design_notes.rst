@@ -569,41 +569,50 @@ stops, which is no catch.
 The model assumes that tracking has settled before each sampling instant (tau well
 under the 50 ns of p1) and that the noise is white from one sample to the next.
 
-With the ripple deck's tone the model reads the timing sidebands 1.2 to 1.6 dB above
+With the ripple deck's tone the model reads the timing sidebands 0.4 to 0.8 dB above
 the transistors, so it errs on the pessimistic side. ``signoff sim
-signoff/tubahold.toml model --corner C --samples 0`` on commit 154bd33
+signoff/tubahold.toml model --corner C --samples 0`` on commit d58815f
 (2026-12-26) read:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - k from the clocks deck (ps/mV)
+     - k (ps/mV)
+     - r Cs (ps/mV)
      - model SFDR with the tone (dB)
      - transistor SFDR with the tone, window opening (dB)
-     - k fitted to the transistor run (ps/mV)
+     - net shift fitted to the transistor run (ps/mV)
    * - tt
      - -1.200
-     - 68.75
+     - -0.106
+     - 69.56
      - 69.99
      - -1.035
    * - ss_cold
      - -2.575
-     - 62.12
+     - -0.204
+     - 62.84
      - 63.68
      - -2.137
 
-The top spurs are the sidebands on bins 26 and 28 in both, level within 0.1 dB of
-each other. The fitted k is a least-squares fit of the ripple run's held samples,
-less those of the plain fft run, to dx/dt dvdd, x dvdd and dvdd. The fit leaves 15
-and 22 uV rms, and the terms in x dvdd and dvdd are negligible, so the transistors
-show a pure timing modulation 14 to 17 % weaker than the step on the clocks deck
-predicts. Runs of the clocks deck on a copy at ss_cold explain only a few tenths of
-a dB of this. The edge moves -2.575 ps/mV from 1.73 to 1.71 V and -2.445 ps/mV from
-1.73 to 1.75 V, where the tone is centred, and -2.51 ps/mV with the fft deck's 1 ns
-step limit and reltol. With no step the edge does not drift between periods, and
-1 us after the step it still reads -2.555 ps/mV. The rest of the difference is not
-explained yet.
+The top spurs are the sidebands on bins 26 and 28 in both, within 0.1 dB of each
+other. The fitted shift is a least-squares fit of the ripple run's held samples,
+less those of the plain fft run, to dx/dt dvdd, x dvdd and dvdd. It leaves 15 and
+22 uV rms, and the terms in x dvdd and dvdd are negligible, so the transistors show
+a pure timing modulation. The model's net shift is k - r Cs, -1.094 and -2.371
+ps/mV.
+
+The first model with the timing term had k alone and read the sidebands 1.24 dB
+(tt) and 1.56 dB (ss_cold) above the transistors, on commit 154bd33. Runs of the
+clocks deck on a copy at ss_cold found no drift of the edge between periods and
+-2.555 ps/mV 1 us after the step, so the step reads the edge's static sensitivity.
+Two effects of the runs themselves explain part of what is left at ss_cold. The
+edge moves -2.575 ps/mV from 1.73 to 1.71 V and -2.445 ps/mV from 1.73 to 1.75 V,
+where the tone is centred, and -2.51 ps/mV with the fft deck's 1 ns step limit and
+reltol. A switch run at 1.71 and 1.75 V then showed both switches' on-resistance
+falling with the supply (Ron 19.34 to 18.35 ohm, Rtop 23.51 to 21.53 ohm), which
+the model now takes as r.
 
 Noise bench refused at -40 C inside the model bench
 ---------------------------------------------------
