@@ -569,10 +569,11 @@ stops, which is no catch.
 The model assumes that tracking has settled before each sampling instant (tau well
 under the 50 ns of p1) and that the noise is white from one sample to the next.
 
-With the ripple deck's tone the model reads the timing sidebands 0.4 to 0.8 dB above
-the transistors, so it errs on the pessimistic side. ``signoff sim
-signoff/tubahold.toml model --corner C --samples 0`` on commit d58815f
-(2026-12-26) read:
+With the ripple deck's tone the model reads the timing sidebands 0.4 to 1.2 dB above
+the transistors at tt and the ss corners, so it errs on the pessimistic side, and
+within 0.1 dB at ff_hot. ``signoff sim signoff/tubahold.toml model --corner C
+--samples 0`` on commit d58815f (tt and ss_cold) and 2246b81 (ss_hot and ff_hot,
+the same code) on 2026-12-26 read:
 
 .. list-table::
    :header-rows: 1
@@ -595,13 +596,26 @@ signoff/tubahold.toml model --corner C --samples 0`` on commit d58815f
      - 62.84
      - 63.68
      - -2.137
+   * - ss_hot
+     - -1.790
+     - -0.228
+     - 66.46
+     - 67.69
+     -
+   * - ff_hot
+     - -0.570
+     - -0.070
+     - 76.34
+     - 76.28
+     -
 
 The top spurs are the sidebands on bins 26 and 28 in both, within 0.1 dB of each
 other. The fitted shift is a least-squares fit of the ripple run's held samples,
 less those of the plain fft run, to dx/dt dvdd, x dvdd and dvdd. It leaves 15 and
-22 uV rms, and the terms in x dvdd and dvdd are negligible, so the transistors show
-a pure timing modulation. The model's net shift is k - r Cs, -1.094 and -2.371
-ps/mV.
+22 uV rms at tt and ss_cold, and the terms in x dvdd and dvdd are negligible, so
+the transistors show a pure timing modulation. The model's net shift is k - r Cs,
+-1.094 and -2.371 ps/mV there. The same runs hold model_agreement at 0.635, 0.874,
+0.257 and 0.374 dB at tt, ss_cold, ss_hot and ff_hot.
 
 The first model with the timing term had k alone and read the sidebands 1.24 dB
 (tt) and 1.56 dB (ss_cold) above the transistors, on commit 154bd33. Runs of the
