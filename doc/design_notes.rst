@@ -601,20 +601,20 @@ the same code) on 2026-12-26 read:
      - -0.228
      - 66.46
      - 67.69
-     -
+     - -1.358
    * - ff_hot
      - -0.570
      - -0.070
      - 76.34
      - 76.28
-     -
+     - -0.496
 
 The top spurs are the sidebands on bins 26 and 28 in both, within 0.1 dB of each
 other. The fitted shift is a least-squares fit of the ripple run's held samples,
-less those of the plain fft run, to dx/dt dvdd, x dvdd and dvdd. It leaves 15 and
-22 uV rms at tt and ss_cold, and the terms in x dvdd and dvdd are negligible, so
-the transistors show a pure timing modulation. The model's net shift is k - r Cs,
--1.094 and -2.371 ps/mV there. The same runs hold model_agreement at 0.635, 0.874,
+less those of the plain fft run, to dx/dt dvdd, x dvdd and dvdd. It leaves 7 to
+22 uV rms, and the terms in x dvdd and dvdd are negligible, so the transistors show
+a pure timing modulation. The model's net shift is k - r Cs, -1.094, -2.371, -1.562
+and -0.500 ps/mV at the four corners. The same runs hold model_agreement at 0.635, 0.874,
 0.257 and 0.374 dB at tt, ss_cold, ss_hot and ff_hot.
 
 The first model with the timing term had k alone and read the sidebands 1.24 dB
