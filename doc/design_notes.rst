@@ -611,22 +611,22 @@ the same code) on 2026-12-26 read:
 
 The top spurs are the sidebands on bins 26 and 28 in both, within 0.1 dB of each
 other. The fitted shift is a least-squares fit of the ripple run's held samples,
-less those of the plain fft run, to dx/dt dvdd, x dvdd and dvdd. It leaves 7 to
-22 uV rms, and the terms in x dvdd and dvdd are negligible, so the transistors show
-a pure timing modulation. The model's net shift is k - r Cs, -1.094, -2.371, -1.562
-and -0.500 ps/mV at the four corners. The same runs hold model_agreement at 0.635, 0.874,
-0.257 and 0.374 dB at tt, ss_cold, ss_hot and ff_hot.
+less those of the plain fft run, to dx/dt dvdd, x dvdd and dvdd. It leaves 7 to 22
+uV rms, and the terms in x dvdd and dvdd are negligible, so the transistors show a
+pure timing modulation. The model's net shift is k - r Cs, -1.094, -2.371, -1.562
+and -0.500 ps/mV at the four corners. The same runs hold model_agreement at 0.635,
+0.874, 0.257 and 0.374 dB at tt, ss_cold, ss_hot and ff_hot.
 
-The first model with the timing term had k alone and read the sidebands 1.24 dB
-(tt) and 1.56 dB (ss_cold) above the transistors, on commit 154bd33. Runs of the
-clocks deck on a copy at ss_cold found no drift of the edge between periods and
--2.555 ps/mV 1 us after the step, so the step reads the edge's static sensitivity.
-Two effects of the runs themselves explain part of what is left at ss_cold. The
-edge moves -2.575 ps/mV from 1.73 to 1.71 V and -2.445 ps/mV from 1.73 to 1.75 V,
-where the tone is centred, and -2.51 ps/mV with the fft deck's 1 ns step limit and
-reltol. A switch run at 1.71 and 1.75 V then showed both switches' on-resistance
-falling with the supply (Ron 19.34 to 18.35 ohm, Rtop 23.51 to 21.53 ohm), which
-the model now takes as r.
+The first model with the timing term had k alone and read the sidebands 1.24 dB (tt)
+and 1.56 dB (ss_cold) above the transistors, on commit 154bd33. Runs of the clocks
+deck on a copy at ss_cold found no drift of the edge between periods and -2.555
+ps/mV 1 us after the step, so the step reads the edge's static sensitivity. A switch
+run at ss_cold with 1.71 and 1.75 V then showed both switches' on-resistance falling
+with the supply (Ron 19.34 to 18.35 ohm, Rtop 23.51 to 21.53 ohm), which the model
+now takes as r. Part of what is left at ss_cold comes from the runs themselves. The
+edge moves -2.575 ps/mV from 1.73 to 1.71 V but -2.445 ps/mV from 1.73 to 1.75 V, so
+the clocks deck's step below the tone's centre reads k about 2 % high, and the
+clocks deck with the fft deck's 1 ns step limit and reltol reads -2.51 ps/mV.
 
 Noise bench refused at -40 C inside the model bench
 ---------------------------------------------------
