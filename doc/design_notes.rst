@@ -625,7 +625,7 @@ run at ss_cold with 1.71 and 1.75 V then showed both switches' on-resistance fal
 with the supply (Ron 19.34 to 18.35 ohm, Rtop 23.51 to 21.53 ohm), which the model
 now takes as r. Part of what is left at ss_cold comes from the runs themselves. The
 edge moves -2.575 ps/mV from 1.73 to 1.71 V but -2.445 ps/mV from 1.73 to 1.75 V, so
-the clocks deck's step below the tone's centre reads k about 2 % high, and the
+the clocks deck's step below the tone's centre reads k about 3 % high, and the
 clocks deck with the fft deck's 1 ns step limit and reltol reads -2.51 ps/mV.
 
 Noise bench refused at -40 C inside the model bench

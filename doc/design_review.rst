@@ -320,5 +320,6 @@ the last column.
      - misleads (minor)
      - both where the window opens, where the model's staircase is read; the
        bench still prints the transistors' worse read beside it
-     - row model_agreement, 0.635 dB at tt and 0.874 dB at ss_cold (``signoff sim``
-       of the model bench on commit 154bd33)
+     - row model_agreement, 0.635, 0.874, 0.257 and 0.374 dB at tt, ss_cold,
+       ss_hot and ff_hot (``signoff sim`` of the model bench on commits d58815f
+       and 2246b81)
