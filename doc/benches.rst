@@ -70,12 +70,16 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        runs at the corner, each a deck through ngspice in a folder of its own: a
        staircase of 21 differential levels over 1.6 Vppd through the whole macro,
        one clock cycle a level, each right after its mirror level, then two reads at codes 16 and 24 with the inputs
-       at zero; the switch, ota and noise decks as they stand; the fft deck as the
-       transistor run on bin 31. The model then gives a 4096-point spectrum on bin
-       2003 with seeded noise and a 64-point one on bin 31 without noise, and the
-       spur breakdown by term
-     - sndr_db, sfdr_model_db, sfdr_transistor_db, sfdr_gap_db, and every
-       parameter with the block run that set it
+       at zero; the switch, ota, noise and clocks decks as they stand, and the switch
+       deck again with vdd 20 mV towards the middle of its range; the fft and
+       ripple decks as the transistor runs on bin 31. The model then gives a
+       4096-point spectrum on bin 2003 with seeded noise, a 64-point one on bin 31
+       without noise, the same with the ripple deck's supply tone, and the spur
+       breakdown by term
+     - sndr_db, sfdr_model_db, sfdr_transistor_open_db, sfdr_gap_db (model
+       against the transistors' read where the window opens), edge_ps_per_mv,
+       ripple_sfdr_db and ripple_sideband_dbc beside the ripple run's figures,
+       and every parameter with the block run that set it
      - 319 s
    * - residue
      - the loop bench's hold loop with a second copy of the sampling capacitors
@@ -123,9 +127,10 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
      - ``python3 -m tubahold.trim_bench``: whole macro with shorted inputs in one
        ngspice process through libngspice; the binary search of ``tubahold.trim``
        changes the trim sources inside one transient (stop, alter, resume), two
-       clock cycles a read; at tt and 1.80 V it then steps the supply to 1.71 and
-       1.89 V and reads the same code; away from 27 C it reads the 27 C code in a
-       second transient at the run's temperature
+       clock cycles a read, at 1.80 V at every corner as the tester trims; at 27 C
+       it then steps the supply to 1.71 and 1.89 V and reads the same code; away
+       from 27 C it reads the 27 C code in a second transient at the run's
+       temperature and supply
      - offset_before_mv, offset_after_mv, offset_supply_mv, code, step_mv,
        vcm_pin_ua, trim_in_range
      - 111 s
@@ -137,6 +142,10 @@ at 27 C). A run's time moves with the load: the fft bench's first mismatch sampl
 tt took 358 s in the same run. That ``.ci/run`` took 29 minutes (199 CPU minutes):
 setup and tests 1.2 minutes, then tubahold 28 (its rows 22, its two planted faults 6),
 with crossings (12 minutes on two cores) and core (7 minutes on one) beside it.
+
+The model bench's clocks and ripple runs came after that run. ``signoff sim`` of the
+model bench at tt on 2026-12-26 (commit 154bd33) took 535 s on a shared machine, of
+which the clocks deck took 76 s and the ripple deck 161 s.
 
 The ``.ci/run`` of 12d9332, with the configurations one after the other on every
 core, took 34 minutes (166 CPU minutes) before the model, residue and crossing noise

@@ -439,17 +439,26 @@ Error-and-noise model
 .. code-block:: text
 
    y[n] = S(xs[n]) + g (ns[n] + nh[n]) + step (code - 16)
+   t[n] = t0 + n / fs + k dvdd(t0 + n / fs)
+   tau  = (50 ohm + Ron(v) + Rtop + r dvdd) Cs
 
 Here xs is the differential charge that each side's bottom plate holds when p1a
-falls. It is found by integrating each side's tracking, dv/dt = (vin - v) / tau(v)
-with tau = (50 ohm + Ron(v) + Rtop) Cs, over twelve time constants before the
-sampling instant. S is the static transfer of the whole macro, a seventh-order
-polynomial through a staircase of 21 differential levels over 1.6 Vppd, each
-visited right after its mirror level as near half the sample rate, read where
-the next stage's window opens. g is its slope. ns and nh are the sampled kT/C and the
-hold-phase OTA noise, input-referred, drawn from a seeded generator. The last term
-is the trim, with the code that the tester's binary search of ``tubahold.trim``
-finds on the model's own offset, each read carrying one held sample's noise.
+falls, at t[n]. It is found by integrating each side's tracking, dv/dt = (vin - v) /
+tau(v), over twelve time constants before the sampling instant. k is the sampling
+edge's delay per volt of supply and dvdd the supply's deviation from its mean, a
+tone, white noise or both. The gates of the bootstrapped switch and the top-plate
+switch both swing to vdd, so r, the change of their on-resistance with the supply,
+is negative. A higher supply then shortens the lag by |r| Cs dvdd and moves the
+sample later, against k. A tone gives the timing sidebands on the signal, and white
+noise of rms sigma_v gives each sample its own timing error of about (k - r Cs)
+sigma_v, so a record carries its jitter noise. S is the static transfer of the whole
+macro, a seventh-order polynomial through a staircase of 21 differential levels over
+1.6 Vppd, each visited right after its mirror level as near half the sample rate,
+read where the next stage's window opens. g is its slope. ns and nh are the sampled
+kT/C and the hold-phase OTA noise, input-referred, drawn from a seeded generator.
+The last term is the trim, with the code that the tester's binary search of
+``tubahold.trim`` finds on the model's own offset, each read carrying one held
+sample's noise.
 
 The staircase holds finite gain, the OTA's static curve, charge injection and the
 settling and slew over the real hold time in one curve. The held output is reset in
@@ -480,20 +489,30 @@ Every parameter comes from a run that the model bench makes at its own corner.
      - the same transient, p2 rising to the read
    * - Ron(v), Rtop
      - switch bench (ramp through the bootstrapped switch, top-plate switch at vcmi)
+   * - r
+     - switch bench again with vdd 20 mV towards the middle of its range, Ron at
+       vcm and Rtop
    * - OTA gain at mid and full swing, slew, time constant
      - ota bench (gain search, full-scale step, whose run goes on to 260 ns for the
        tail)
    * - Cs, beta, sampled and hold noise
      - noise bench at 85 C, an estimate from ``.noise``
+   * - k, and the delay from clk falling to p1a falling
+     - clocks deck (20 mV supply step at 300 ns, p1a's fall before and after)
 
 The noise terms are taken at 85 C at every corner, as the noise row is judged, so
 the model's SNDR at the cooler corners is pessimistic by up to 1.9 dB. The model
-bench's own transistor run is the fft deck, on the same schematic cells, read where
-the window opens. The model bench places the core's cells from the schematic,
-because it runs at four corners twice in each CI run (once more for its planted
-fault) and the fft deck is much slower on the extraction: 168 s at tt on the
-schematic on an idle machine, against 452 s on the extraction in the CI run of
-12d9332 with eight runs sharing the cores.
+bench's own transistor run is the fft deck, on the same schematic cells.
+model_agreement holds the model's SFDR against that run's read where the window
+opens, where the staircase is read too, and the bench prints the worse of both reads
+beside it. The clocks deck runs inside the model bench at its corner, so k follows
+the clock generator as it stands. The bench also runs the ripple deck (40 mVpp at
+781.25 kHz on vdd, bin 5 of 64) and gives the model the same tone, with its record
+starting at the ripple run's first sampling instant. The model bench places the
+core's cells from the schematic, because it runs at four corners twice in each CI
+run (once more for its planted fault) and the fft deck is much slower on the
+extraction: 168 s at tt on the schematic on an idle machine, against 452 s on the
+extraction in the CI run of 12d9332 with eight runs sharing the cores.
 
 The clean-clone ``.ci/run`` of 70828ef read at each corner (transistor SFDR the worse
 of the two reads):
@@ -549,6 +568,65 @@ stops, which is no catch.
 
 The model assumes that tracking has settled before each sampling instant (tau well
 under the 50 ns of p1) and that the noise is white from one sample to the next.
+
+With the ripple deck's tone the model reads the timing sidebands 0.4 to 1.2 dB above
+the transistors at tt and the ss corners, so it errs on the pessimistic side, and
+within 0.1 dB at ff_hot. ``signoff sim signoff/tubahold.toml model --corner C
+--samples 0`` on commit d58815f (tt and ss_cold) and 2246b81 (ss_hot and ff_hot,
+the same code) on 2026-12-26 read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - k (ps/mV)
+     - r Cs (ps/mV)
+     - model SFDR with the tone (dB)
+     - transistor SFDR with the tone, window opening (dB)
+     - net shift fitted to the transistor run (ps/mV)
+   * - tt
+     - -1.200
+     - -0.106
+     - 69.56
+     - 69.99
+     - -1.035
+   * - ss_cold
+     - -2.575
+     - -0.204
+     - 62.84
+     - 63.68
+     - -2.137
+   * - ss_hot
+     - -1.790
+     - -0.228
+     - 66.46
+     - 67.69
+     - -1.358
+   * - ff_hot
+     - -0.570
+     - -0.070
+     - 76.34
+     - 76.28
+     - -0.496
+
+The top spurs are the sidebands on bins 26 and 28 in both, within 0.1 dB of each
+other. The fitted shift is a least-squares fit of the ripple run's held samples,
+less those of the plain fft run, to dx/dt dvdd, x dvdd and dvdd. It leaves 7 to 22
+uV rms, and the terms in x dvdd and dvdd are negligible, so the transistors show a
+pure timing modulation. The model's net shift is k - r Cs, -1.094, -2.371, -1.562
+and -0.500 ps/mV at the four corners. The same runs hold model_agreement at 0.635,
+0.874, 0.257 and 0.374 dB at tt, ss_cold, ss_hot and ff_hot.
+
+The first model with the timing term had k alone and read the sidebands 1.24 dB (tt)
+and 1.56 dB (ss_cold) above the transistors, on commit 154bd33. Runs of the clocks
+deck on a copy at ss_cold found no drift of the edge between periods and -2.555
+ps/mV 1 us after the step, so the step reads the edge's static sensitivity. A switch
+run at ss_cold with 1.71 and 1.75 V then showed both switches' on-resistance falling
+with the supply (Ron 19.34 to 18.35 ohm, Rtop 23.51 to 21.53 ohm), which the model
+now takes as r. Part of what is left at ss_cold comes from the runs themselves. The
+edge moves -2.575 ps/mV from 1.73 to 1.71 V but -2.445 ps/mV from 1.73 to 1.75 V, so
+the clocks deck's step below the tone's centre reads k about 3 % high, and the
+clocks deck with the fft deck's 1 ns step limit and reltol reads -2.51 ps/mV.
 
 Noise bench refused at -40 C inside the model bench
 ---------------------------------------------------

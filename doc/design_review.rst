@@ -284,6 +284,61 @@ to the runs named there.
      - test_changed_command_bench_makes_the_run_stale; the datasheet's results
        and open items
 
+Findings on the design for the application
+------------------------------------------
+
+The finished design was read once more for its use beside a SerDes and in the
+1.5-bit residue stage (findings H1 to H4). "Now" means the ``signoff sim`` runs of
+2026-12-26 named in the last column, and the clean-clone CI run named under the
+datasheet's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and state now
+   * - H1
+     - The sampling instant rode on the supply. p1a fell from clk through the
+       input RC, the latch, the long-L stages, the advance RC and five more gates,
+       about 2.8 ns at ss_cold, and moved -2.56 ps/mV there, so a 40 mVpp tone
+       at 781.25 kHz took SFDR at ss_cold from 91.5 to 63.7 dB.
+     - misses a row (in the application)
+     - p1a falls through the input buffer, a NOR and its drivers only; p1 follows
+       p1a at its pin through one inverter, whose PMOS sets the advance; the RC
+       delays only the fall of p2, and p1 and p1a rise after p2 falls through a
+       rise-only chain
+     - rows sampling_edge_supply (0.14 to 0.33 ps/mV at the six corners and
+       crossings) and ripple_sfdr (85.7 to 95.5 dB at the four corners, 93.1 dB at
+       ss_cold), with p1a_advance (162.8 to 286.4 ps), clock_gap (766.6 ps
+       and more) and hold_valid (1.68 ns and more) still met (``signoff sim`` of
+       the clocks, fft and ripple benches on commit 0189bdd)
+   * - H3
+     - The trim bench searched at the corner's own supply (1.71 V at ss_cold,
+       1.89 V at ff_hot), while the tester trims at 1.80 V, and the reads at 1.71
+       and 1.89 V ran at tt only, so a part of the ss or ff process trimmed as the
+       datasheet says was never simulated.
+     - degrades margin (coverage)
+     - the search runs at 1.80 V at every corner, then the same code is read at
+       1.71 and 1.89 V; away from 27 C the code is read at the run's own
+       temperature and supply
+     - row offset_supply at tt, ss_cold and ff_hot over eight mismatch samples,
+       met at 0.316, 0.377 and 0.302 mV, with offset_trimmed at 1.80 V 0.295,
+       0.323 and 0.259 mV (``signoff sim ... trim --samples 8 --at temp=27`` on
+       commit 06915c9)
+   * - H4
+     - model_agreement held the model's read where the window opens against the
+       worse of the transistor circuit's two reads.
+     - misleads (minor)
+     - both where the window opens, where the model's staircase is read; the
+       bench still prints the transistors' worse read beside it
+     - row model_agreement, 0.635, 0.874, 0.257 and 0.374 dB at tt, ss_cold,
+       ss_hot and ff_hot (``signoff sim`` of the model bench on commits d58815f
+       and 2246b81)
+
 Findings on the changes for the application
 --------------------------------------------
 
