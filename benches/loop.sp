@@ -35,6 +35,7 @@ itp 0 xp dc 0 ac 0
 itn 0 xn dc 0 ac 0
 xloadap outa 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xloadan outb 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xholda outa outb 0 hold_load
 
 * The top plates and the control node only see capacitors in hold. These
 * paths give them the operating point that the switched capacitors would leave.
@@ -59,6 +60,7 @@ vtc cmcy cmcx dc 0 ac 0
 itc 0 cmcx dc 0 ac 0
 xloadbp outc 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xloadbn outd 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xholdb outc outd 0 hold_load
 rtopbp topc vcmib 100meg
 rtopbn topd vcmib 100meg
 rfbbp outc topc 20g

@@ -29,6 +29,7 @@ xota topn topp outp outn cmc fold_p fold_n ibias vbref vdd vss ota
 xcmfb outp outn cmc vcm vbref off on on off vdd vss cmfb
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xhold outp outn vss hold_load
 
 * The top plates and the CMFB control node hold charge only. These paths give
 * them the operating point that the switched circuit keeps. 100 Mohm beats the
@@ -64,6 +65,7 @@ xsota stopn stopp soutp soutn scmc sfold_p sfold_n sibias svbref vdd vss ota
 xscmfb soutp soutn scmc vcm svbref on off off on vdd vss cmfb
 xsloadp soutp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xsloadn soutn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xshold soutp soutn vss hold_load
 bscmc scmc_dc 0 v = v(svbref) + (v(soutp) + v(soutn)) / 2 - v(vcm)
 rscmc scmc_dc scmc 100meg noisy=0
 
@@ -95,6 +97,7 @@ xbota btopn btopp boutp boutn bcmc bfold_p bfold_n bibias bvbref vdd vss ota
 xbcmfb boutp boutn bcmc vcm bvbref on off off on vdd vss cmfb
 xbloadp boutp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xbloadn boutn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xbhold boutp boutn vss hold_load
 rbtopp btopp bvcmi 100meg noisy=0
 rbtopn btopn bvcmi 100meg noisy=0
 bbcmc bcmc_dc 0 v = v(bvbref) + (v(boutp) + v(boutn)) / 2 - v(vcm)

@@ -4,6 +4,7 @@ ota of the core in its hold loop: unity-gain frequency, gain over the swing, sle
 .include cells/trim_dac.spice
 .include cells/switches.spice
 .include cells/bootstrap_switch.spice
+.include cells/hold_load.spice
 .options itl1=1000
 
 * SUPPLIES
@@ -40,6 +41,7 @@ vdriven botn flipn dc 0 ac 0.5 180 pwl(0 0 20n 0 20.1n -0.4 100n -0.4 100.1n 0.4
 * LOAD
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xhold outp outn vss hold_load
 
 * OUTPUT HOLD FOR GBW
 * These capacitors are altered from 1 aF to 100 nF to hold both outputs at AC

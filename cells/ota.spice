@@ -90,8 +90,4 @@ xmln1 loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58.4 l=1 ad=16.936 as=16.936 p
 xmln2 loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58.4 l=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
 xmln3 loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58.4 l=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
 xmln4 loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58.4 l=1 ad=16.936 as=16.936 pd=117.38 ps=117.38
-
-* HOLD LOAD
-xclp outp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF hold load: kT/C of the OTA noise stays under budget at ff_hot with cap low
-xcln outn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 .ends

@@ -13,6 +13,9 @@ xswitches topp topn botp botn outp outn vcmi p1 p1b p1a p1ab p2 p2b vdd vss swit
 * OTA, CMFB AND SAMPLING CAPACITORS
 xcore topp topn botp botn outp outn vcm ibias fold_p fold_n p1 p1b p2 p2b vdd vss core
 
+* HOLD LOAD
+xhold outp outn vss hold_load
+
 * OFFSET TRIM
 xtrim vcm trim4 trim3 trim2 trim1 trim0 fold_p fold_n vdd vss trim_dac
 

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from layout import kit
-from layout.draw import cuts, snap
+from layout.draw import cuts
 from layout.mim import CONTACT_INSET, PLATE_MARGIN, mim_unit
 
 GAP = 5400  # between MIM edges, two metal3 tracks and their clearance
@@ -10,7 +10,6 @@ CLEAR = 1400  # metal3 to a MIM edge of another plate
 STRAP = 800  # metal4 strap of a top plate across the other side's units
 STRAP_SPACE = 1000
 BRIDGE = 4000
-HOLD_GAP = 5400
 
 # Units A (botp, topp) and B (botn, topn) in rows 1 and 2, dummies round them.
 # The plate routing below is drawn for exactly this pattern.
@@ -20,13 +19,11 @@ PATTERN = ["DDDDDD", "DABBAD", "DBAABD", "DDDDDD"]
 @dataclass
 class Array:
     unit: int
-    hold: tuple  # hold load width and length
     x: int = 0  # lower left MIM corner of row 3, column 0
     y: int = 0
     ports: dict = field(default_factory=dict)  # net -> (layer, x, y)
     exits: dict = field(default_factory=dict)  # topp, topn -> (x centre, top y) on metal4
     taps: list = field(default_factory=list)  # vss metal3 boxes at the bottom edge
-    holds: dict = field(default_factory=dict)  # outp, outn -> metal4 box of the top plate
 
     @property
     def pitch(self):
@@ -58,15 +55,9 @@ class Array:
         return self.x, self.y, self.x + width, self.y + height
 
     def bounds(self):
-        """Everything drawn, hold loads included."""
+        """Everything drawn, the bottom plate exits beside the array included."""
         x0, y0, x1, y1 = self.extent()
-        hold_width = self.hold[0]
-        return (
-            x0 - HOLD_GAP - hold_width - PLATE_MARGIN,
-            y0 - PLATE_MARGIN,
-            x1 + HOLD_GAP + hold_width + PLATE_MARGIN,
-            y1 + PLATE_MARGIN,
-        )
+        return x0 - GAP - PLATE_MARGIN, y0 - PLATE_MARGIN, x1 + GAP + PLATE_MARGIN, y1 + PLATE_MARGIN
 
 
 def draw_array(canvas, array):
@@ -162,24 +153,6 @@ def draw_array(canvas, array):
         for column in (0, 5)
     ]
 
-    # HOLD LOADS, OUTP LOW ON THE LEFT AND OUTN HIGH ON THE RIGHT
-    hold_width, hold_length = array.hold
-    x0, y0, x1, y1 = array.extent()
-    if y0 + hold_length + PLATE_MARGIN + CLEAR > h1 - half or y1 - hold_length - PLATE_MARGIN - CLEAR < h3 + half:
-        raise ValueError("hold loads reach the bottom plate exits beside the array")
-    left = x0 - HOLD_GAP - hold_width
-    right = x1 + HOLD_GAP
-    mim_unit(canvas, left, y0, hold_width, hold_length)
-    mim_unit(canvas, right, y1 - hold_length, hold_width, hold_length)
-    array.holds = {
-        "outp": (left, y0, left + hold_width, y0 + hold_length),
-        "outn": (right, y1 - hold_length, right + hold_width, y1),
-    }
-    # bottom plates joined to the dummy ring beside them
-    middle = snap(y0 + min(hold_length, a) / 2)
-    canvas.rect(kit.MET3, left + hold_width, middle - BRIDGE // 2, x0, middle + BRIDGE // 2)
-    middle = snap(y1 - min(hold_length, a) / 2)
-    canvas.rect(kit.MET3, x1, middle - BRIDGE // 2, right, middle + BRIDGE // 2)
     return array
 
 

@@ -229,9 +229,7 @@ def build():
     units = {size(d) for d in caps.values()}
     if len(units) != 1 or len({*next(iter(units))}) != 1:
         raise ValueError(f"sampling capacitor units differ or are not square: {units}")
-    array = Array(next(iter(units))[0], size(ota["xclp"]))
-    if size(ota["xcln"]) != array.hold:
-        raise ValueError("hold loads differ")
+    array = Array(next(iter(units))[0])
     x0, _, x1, _ = array.extent()
     array.x = snap(-(x1 - x0) / 2)
 
@@ -287,14 +285,6 @@ def build():
         cuts(canvas, kit.VIA2, tap_left, track - 150, tap_right, track + 150, 50)
         n1.reach[("above", "vss")] += [tap_left, tap_right]
         canvas.rect(kit.MET2, tap_left, track - 150, tap_right, track + 150)
-
-    # HOLD LOAD TOP PLATES TO THE OUTPUT TRUNKS
-    for net, trunk_x in (("outp", channel["outp"][0]), ("outn", channel["outn"][0])):
-        hx0, hy0, hx1, hy1 = array.holds[net]
-        middle = snap((hy0 + hy1) / 2)
-        edge = hx0 + 300 if trunk_x < hx0 else hx1 - 300
-        canvas.rect(kit.MET4, min(edge, trunk_x - 300), middle - 1000, max(edge, trunk_x + 300), middle + 1000)
-        cuts(canvas, kit.VIA3, trunk_x - 200, middle - 1000, trunk_x + 200, middle + 1000, 90)
 
     # TRUNKS
     everything = list(rows.values())
