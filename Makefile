@@ -29,7 +29,7 @@ tables: $(ENV)
 	python3 -m tubahold.tables
 
 size-check: tables
-	python3 -m tubahold.size --gbw 120e6 --cl 2e-12 --check
+	python3 -m tubahold.size --gbw 150e6 --cl 2e-12 --check
 
 # A bench with a post-processing step prints its figures and spur tables from
 # post.log, which signoff sim leaves in the run folder.

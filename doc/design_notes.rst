@@ -596,6 +596,57 @@ effect. With the rise of p2 alone held back by L = 1.3 um stages, the staircase 
 each level right after its mirror level, and the model agreed within 0.87 dB at
 ss_cold and 0.64 dB at tt (``signoff sim`` of the model bench on 2026-12-25).
 
+Residue stage slewed on the hold load
+-------------------------------------
+
+The residue bench missed 0.8 mV at tt, ss_hot and ss_cold (23.3 mV at ss_cold).
+Two causes added up. The OTA cell carried the sample-and-hold's 2 pF hold load, so
+the residue stage drove about 6.5 pF per side where it needs 5.5 pF. The
+constant-gm bias also gives 12.5 uA at ss_cold against 20 uA at tt, so the tail
+current and the slew rate are lowest cold.
+
+The hold load is now a cell of its own (hold_load), placed on the outputs by the
+sample-and-hold's netlist and by the benches that stand for it (loop, ota and
+noise), and the drawn core no longer holds it. With that alone the residue bench
+read 1.69 mV at ss_cold on the extracted core. The sizer then ran at 150 MHz
+instead of 120 MHz into its 2 pF, which raises the tail from 17 to 22 times ibias
+at the same current densities, so the headroom and gm/ID of the output stack are
+unchanged. Both changes are needed, because more current alone would have needed
+about 65 % more to carry the hold load as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - residue error (mV)
+     - residue phase margin (deg)
+     - hold phase margin (deg)
+     - OTA gbw (MHz)
+   * - tt
+     - 0.0061
+     - 82.2
+     - 77.4
+     - 202.8
+   * - ss_cold
+     - 0.179
+     - 82.1
+     - 77.5
+     - 157.3
+   * - ss_hot
+     - 0.042
+     - 82.8
+     - 78.4
+     - 174.1
+   * - ff_hot
+     - 0.0075
+     - 82.1
+     - 77.4
+     - 265.9
+
+The figures come from ``signoff sim signoff/tubahold.toml residue``, ``loop`` and
+``ota`` with ``--samples 0`` at each corner on 2026-12-26, on the extracted core.
+The power bench reads 2.30 mW at tt against 1.94 mW before.
+
 Changes for the application
 ---------------------------
 

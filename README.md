@@ -162,7 +162,7 @@ make check        # unit tests, tables and sizer check, core GDS, then signoff r
 
 `make tables` sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt 27 C, ss 85 C and
 ss -40 C into gm/ID, ID/W, gm/gds, fT and intrinsic-delay tables in build/tables,
-with the bias current at each corner. `python -m tubahold.size --gbw 120e6 --cl 2e-12`
+with the bias current at each corner. `python -m tubahold.size --gbw 150e6 --cl 2e-12`
 then writes the OTA widths into `cells/ota.spice`, and `make size-check` fails when
 the committed widths differ from what it would write.
 
