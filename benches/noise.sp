@@ -33,15 +33,17 @@ xhold outp outn vss hold_load
 
 * The top plates and the CMFB control node hold charge only. These paths give
 * them the operating point that the switched circuit keeps. 100 Mohm beats the
-* junction leakage of the top-plate switches at 85 C and acts below 1 kHz.
-rtopp topp vcmi 100meg noisy=0
-rtopn topn vcmi 100meg noisy=0
+* junction leakage of the top-plate switches at 85 C.
+* Each path is open in the noise analysis (ac=1e15), because in hold the top
+* plates and cmc see only capacitors down to the lowest frequency integrated.
+rtopp topp vcmi 100meg ac=1e15 noisy=0
+rtopn topn vcmi 100meg ac=1e15 noisy=0
 * 20 Gohm across each capacitor closes the hold loop at DC too, so the OTA's own
 * offset times its open-loop gain does not pull the outputs apart.
-rfbp botp topp 20g noisy=0
-rfbn botn topn 20g noisy=0
+rfbp botp topp 20g ac=1e15 noisy=0
+rfbn botn topn 20g ac=1e15 noisy=0
 bcmc cmc_dc 0 v = v(vbref) + (v(outp) + v(outn)) / 2 - v(vcm)
-rcmc cmc_dc cmc 100meg noisy=0
+rcmc cmc_dc cmc 100meg ac=1e15 noisy=0
 
 * SAMPLING CONFIGURATION
 * Input switches and top-plate switches closed, outputs shorted. Each side's
@@ -54,6 +56,12 @@ rsinp vcm sinp 50
 rsinn vcm sinn 50
 xsinp sinp sbotp on off vdd vss bootstrap_switch
 xsinn sinn sbotn on off vdd vss bootstrap_switch
+* Boost capacitors at their level from the BOOST LEVEL run. 1 Mohm beats the
+* junction leakage on the top plate at ff_hot, which pulled 100 Mohm 0.35 V low.
+vsboostp sboostp xsinp.bottom dc 1.4
+vsboostn sboostn xsinn.bottom dc 1.4
+rsboostp sboostp xsinp.top 1meg ac=1e15 noisy=0
+rsboostn sboostn xsinn.top 1meg ac=1e15 noisy=0
 xsswitchp stopp svcmip sbotp sopenbot soutp sshort svcmip on off on off off on vdd vss switches
 xsswitchn svcmin stopn sopenbotn sbotn sshort soutn svcmin on off on off off on vdd vss switches
 vsensep svcmip svcmi 0
@@ -67,7 +75,7 @@ xsloadp soutp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xsloadn soutn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xshold soutp soutn vss hold_load
 bscmc scmc_dc 0 v = v(svbref) + (v(soutp) + v(soutn)) / 2 - v(vcm)
-rscmc scmc_dc scmc 100meg noisy=0
+rscmc scmc_dc scmc 100meg ac=1e15 noisy=0
 
 * FROZEN CHARGE
 * p1a freezes the charge that has flowed through each top-plate switch. Its
@@ -91,6 +99,11 @@ rbinp bsrcp binp 50
 rbinn bsrcn binn 50
 xbinp binp bbotp on off vdd vss bootstrap_switch
 xbinn binn bbotn on off vdd vss bootstrap_switch
+* boost capacitors at their level from the BOOST LEVEL run
+vbboostp bboostp xbinp.bottom dc 1.4
+vbboostn bboostn xbinn.bottom dc 1.4
+rbboostp bboostp xbinp.top 1meg noisy=0
+rbboostn bboostn xbinn.top 1meg noisy=0
 xbswitches btopp btopn bbotp bbotn boutp boutn bvcmi on off off on off on vdd vss switches
 xbcaps btopp bbotp btopn bbotn vss sampling_caps
 xbota btopn btopp boutp boutn bcmc bfold_p bfold_n bibias bvbref vdd vss ota
@@ -107,6 +120,21 @@ rbcmc bcmc_dc bcmc 100meg noisy=0
 vcs csdrive 0 dc 0 ac 1
 xcsmeter csdrive 0 csidle 0 vss sampling_caps
 rcsidle csidle 0 1g noisy=0
+
+* BOOST LEVEL
+* The boost capacitors of the closed input switches hold no charge in an
+* operating point, so their gates would sit well below the boosted level. A copy
+* of the switch is clocked through one off and one on phase, and the voltage that
+* its boost capacitor keeps 45 ns into the on phase is then placed across each
+* closed switch's boost capacitor (the vsboost and vbboost paths above).
+vtclk tclk_src 0 pulse(0 {vdd} 50n 0.1n 0.1n 50n 200n)
+vtclkb tclkb_src 0 pulse({vdd} 0 50n 0.1n 0.1n 50n 200n)
+rtclk tclk_src tclk 100
+rtclkb tclkb_src tclkb 100
+rtin vcm tin 50
+xtin tin tbot tclk tclkb vdd vss bootstrap_switch
+xtload tbot vss sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4 ; 2.5 pF, the sampling capacitor
+cwtbot tbot vss 90f
 
 * TEMPERATURE
 btemp celsius 0 v = temper
@@ -150,6 +178,16 @@ cwbibias bibias vss 20f
 * onoise_total is the integrated rms voltage, not its square.
 .control
 save all
+tran 0.05n 95n
+let stored = v(xtin.top) - v(xtin.bottom)
+let boost_stored = stored[length(stored) - 1]
+echo "boost_stored_v = $&boost_stored"
+alter vsboostp dc = $&boost_stored
+alter vsboostn dc = $&boost_stored
+alter vbboostp dc = $&boost_stored
+alter vbboostn dc = $&boost_stored
+destroy all
+
 op
 let offsets = vector(4)
 let offsets[0] = abs(v(outp) - v(vcm))
@@ -183,12 +221,14 @@ set cs_pf = "$&cs_pf"
 echo "beta = $beta"
 echo "cs_pf = $cs_pf"
 
-noise v(outp, outn) vref dec 20 10k 10g 1
+* Both integrals start at 1 Hz, below the averaging window of the monitor ADC,
+* so flicker noise that averaging cannot remove is counted.
+noise v(outp, outn) vref dec 20 1 10g 1
 let hold_uv = onoise_total * 1e6
 set hold_uv = "$&hold_uv"
 echo "hold_uv = $hold_uv"
 
-noise v(frozen) vref dec 20 10k 100g 1
+noise v(frozen) vref dec 20 1 100g 1
 let sampled_uv = onoise_total * 1e6
 let input_uv = sqrt(sampled_uv^2 + $hold_uv^2)
 let ktc_uv = sqrt(2 * 1.380649e-23 * ($celsius + 273.15) / ($beta * $cs_pf * 1e-12)) * 1e6

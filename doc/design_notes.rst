@@ -647,6 +647,75 @@ The figures come from ``signoff sim signoff/tubahold.toml residue``, ``loop`` an
 ``ota`` with ``--samples 0`` at each corner on 2026-12-26, on the extracted core.
 The power bench reads 2.30 mW at tt against 1.94 mW before.
 
+Noise above the 150 uV target with the application's corrections
+-----------------------------------------------------------------
+
+The noise bench held the sampling switch at its DC operating point, where the
+boost capacitor keeps no charge, so the gate sat only 0.72 to 0.89 V above the
+input at 85 C. The bench now clocks a copy of the switch through one off and one
+on phase in a short transient, reads the voltage that its boost capacitor keeps
+45 ns into the on phase (1.40 V at ss_hot_rlow, 1.54 V at ff_hot), and places that
+voltage across the boost capacitor of every closed input switch through 1 Mohm.
+100 Mohm was tried first, and junction leakage at ff_hot pulled the gate 0.35 V
+below the stored level.
+
+The integrals now start at 1 Hz. The 100 Mohm and 20 Gohm paths that give the
+floating nodes their operating point had set the loop's noise gain below about
+1 kHz, which is why flicker noise below 10 kHz looked large in earlier estimates.
+These paths are now open in the small-signal analyses (``ac=1e15``), so in the
+noise run the top plates and cmc see only capacitors, as in hold. With that, the
+band from 1 Hz to 10 kHz adds 0.6 uV of hold noise at ss_hot_rlow (153.98 against
+153.41 uV, 2 pF hold load, extra noise runs of the generated deck).
+
+With both corrections, the bench read 170.2 uV at ss_hot_rlow with the 2 pF hold
+load and the OTA resized for the residue stage. The noise runs showed where it
+comes from. The folding sinks made 114 uV of the 154 uV hold term, the NMOS
+cascodes 59 uV, the loads 49 uV, the input pair 49 uV and the PMOS cascodes 35 uV.
+The sinks sit close to the edge of saturation at ss_hot_rlow, so their noise is
+well above what their gm predicts. The sizer can move (gm_s + gm_l)/gm1 only from
+2.76 to about 2.3 within the headroom at ss_hot_rlow, and only with NMOS cascodes
+twice as wide or more. We therefore raised the hold load instead. With 3 pF the
+bench read 155.7 uV and with 4 pF 145.4 uV at ss_hot_rlow, so the hold load is now
+4 pF per side. The step bench then settles to 0.60 mV at ss_cold (limit 0.8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner (85 C)
+     - boosted gate (V)
+     - hold term (uV)
+     - sampled term (uV)
+     - input-referred (uV)
+   * - tt
+     - 1.49
+     - 114.7
+     - 66.7
+     - 132.7
+   * - ss_cold
+     - 1.43
+     - 108.1
+     - 62.2
+     - 124.8
+   * - ss_hot
+     - 1.43
+     - 108.1
+     - 62.2
+     - 124.8
+   * - ff_hot
+     - 1.54
+     - 123.6
+     - 72.2
+     - 143.2
+   * - ss_hot_rlow
+     - 1.40
+     - 125.9
+     - 72.7
+     - 145.4
+
+The figures come from ``signoff sim signoff/tubahold.toml noise --samples 0`` and
+``signoff sim signoff/crossings.toml noise --samples 0`` on 2026-12-26. The rows
+noise_margin and noise_margin_crossing hold the figure to 150 uV.
+
 Changes for the application
 ---------------------------
 
