@@ -620,32 +620,27 @@ about 65 % more to carry the hold load as well.
    * - corner
      - residue error (mV)
      - residue phase margin (deg)
-     - hold phase margin (deg)
      - OTA gbw (MHz)
    * - tt
      - 0.0061
      - 82.2
-     - 77.4
      - 202.8
    * - ss_cold
      - 0.179
      - 82.1
-     - 77.5
      - 157.3
    * - ss_hot
      - 0.042
      - 82.8
-     - 78.4
      - 174.1
    * - ff_hot
      - 0.0075
      - 82.1
-     - 77.4
      - 265.9
 
-The figures come from ``signoff sim signoff/tubahold.toml residue``, ``loop`` and
-``ota`` with ``--samples 0`` at each corner on 2026-12-26, on the extracted core.
-The power bench reads 2.30 mW at tt against 1.94 mW before.
+The figures come from ``signoff sim signoff/tubahold.toml residue`` and ``ota``
+with ``--samples 0`` at each corner on 2026-12-26, on the extracted core. The power
+bench reads 2.30 mW at tt against 1.94 mW before.
 
 Noise above the 150 uV target with the application's corrections
 -----------------------------------------------------------------
@@ -671,12 +666,18 @@ With both corrections, the bench read 170.2 uV at ss_hot_rlow with the 2 pF hold
 load and the OTA resized for the residue stage. The noise runs showed where it
 comes from. The folding sinks made 114 uV of the 154 uV hold term, the NMOS
 cascodes 59 uV, the loads 49 uV, the input pair 49 uV and the PMOS cascodes 35 uV.
-The sinks sit close to the edge of saturation at ss_hot_rlow, so their noise is
-well above what their gm predicts. The sizer can move (gm_s + gm_l)/gm1 only from
+The sinks' share is well above what the sizer's ratio of gm predicts. With about
+0.26 V on the folding nodes at ss_hot_rlow they run near the edge of saturation,
+which is the likely cause, but we did not check it. The sizer can move (gm_s + gm_l)/gm1 only from
 2.76 to about 2.3 within the headroom at ss_hot_rlow, and only with NMOS cascodes
 twice as wide or more. We therefore raised the hold load instead. With 3 pF the
 bench read 155.7 uV and with 4 pF 145.4 uV at ss_hot_rlow, so the hold load is now
-4 pF per side. The step bench then settles to 0.60 mV at ss_cold (limit 0.8).
+4 pF per side. The larger load costs speed in the sample-and-hold but stays inside
+every row: the step bench settles to 0.60 mV at ss_cold (limit 0.8, 0.13 mV at
+ss_hot), the hold loop keeps 80.3 to 81.1 degrees, and the fft bench reads SFDR
+81.2 dB at ss_cold (91.5 dB before), 87.0 dB at ss_hot, 94.2 dB at tt, 85.1 dB at
+ff_hot and 83.8 dB at ss_hot_rlow, with cm_settle_us at most 0.50 (``signoff sim``
+of the step, loop and fft benches, 2026-12-26).
 
 .. list-table::
    :header-rows: 1
