@@ -29,7 +29,7 @@ tables: $(ENV)
 	python3 -m tubahold.tables
 
 size-check: tables
-	python3 -m tubahold.size --gbw 120e6 --cl 2e-12 --check
+	python3 -m tubahold.size --gbw 150e6 --cl 2e-12 --check
 
 # signoff sim prints a bench's figures. A post-processing step's spur tables stay
 # in post.log in the run's own folder, build/sim/BENCH/spec/BENCH/CORNER.
