@@ -222,8 +222,9 @@ echo "beta = $beta"
 echo "cs_pf = $cs_pf"
 
 * Both integrals start at 1 Hz, below the averaging window of the monitor ADC,
-* so flicker noise that averaging cannot remove is counted.
-noise v(outp, outn) vref dec 20 1 10g 1
+* so flicker noise that averaging cannot remove is counted. Both end at 100 GHz,
+* because the hold term still adds about 2 uV between 10 and 100 GHz.
+noise v(outp, outn) vref dec 20 1 100g 1
 let hold_uv = onoise_total * 1e6
 set hold_uv = "$&hold_uv"
 echo "hold_uv = $hold_uv"

@@ -316,6 +316,21 @@ datasheet's results.
        ss_cold), with p1a_advance (162.8 to 286.4 ps), clock_gap (766.6 ps
        and more) and hold_valid (1.68 ns and more) still met (``signoff sim`` of
        the clocks, fft and ripple benches on commit 0189bdd)
+   * - H2
+     - The residue stage failed mostly on a load that it does not need. The ota
+       cell carried the sample-and-hold's 2 pF hold load, so any stage built
+       around the same OTA carried it, and the residue bench read 23.3 mV at
+       ss_cold against 0.8 mV. The constant-gm bias gives 12.3 uA at ss_cold
+       against 20 uA at tt, so slewing is worst cold.
+     - misses a project row; the note misleads
+     - the hold load is a cell of the sample-and-hold's own netlist (hold_load),
+       placed by tuba_hold and by the loop, ota and noise benches, and no longer
+       drawn in the core; the sizer runs at 150 MHz into 2 pF, which raises the
+       tail from 17 to 22 times ibias at the same current densities; the hold
+       load grows to 4 pF a side for the noise margin
+     - row residue_settling, 0.0061 to 0.179 mV at the four corners with
+       residue_phase_margin 82.1 deg or more (``signoff sim`` of the residue bench
+       on commit 75f6116); row noise_margin at every corner and crossing
    * - H3
      - The trim bench searched at the corner's own supply (1.71 V at ss_cold,
        1.89 V at ff_hot), while the tester trims at 1.80 V, and the reads at 1.71

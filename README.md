@@ -73,6 +73,17 @@ between the cells. The noise row and phase_margin_cmfb place the core's cells fr
 the schematic, and startup, switch_stress and flip_switch_ron do not include the
 core. sndr_model and model_agreement come from the error-and-noise model, fitted to
 block runs on the schematic at each corner. An empty cell was not measured there.
+
+The noise figure is input-referred rms from .noise, an estimate because ngspice has
+no periodic noise analysis. The sampling switches sit at their boosted gate, and
+both terms integrate from 1 Hz. The monitor ADC averages many samples of a slow
+signal (received power, laser bias) into one reading. Averaging removes white noise
+but passes flicker noise below the reciprocal of its window at full weight, so we
+count the band down to 1 Hz, below any window the monitor uses, and treat slower
+drift as offset. In hold the top plates see only capacitors, so the OTA's flicker
+noise reaches the output at the flat closed-loop gain. The band from 1 Hz to 10 kHz
+adds under 1 uV at ss, 85 C, 1.71 V with R and C low, so the figure does not hinge
+on the exact bound.
 residue_settling is not met and stands in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
