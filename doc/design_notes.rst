@@ -792,8 +792,14 @@ of the step, loop and fft benches, 2026-12-26).
      - 145.4
 
 The figures come from ``signoff sim signoff/tubahold.toml noise --samples 0`` and
-``signoff sim signoff/crossings.toml noise --samples 0`` on 2026-12-26. The rows
-noise_margin and noise_margin_crossing hold the figure to 150 uV.
+``signoff sim signoff/crossings.toml noise --samples 0`` on 2026-12-26, with the
+hold term integrated to 10 GHz. The rows noise_margin and noise_margin_crossing
+hold the figure to 150 uV.
+
+The hold term now ends at 100 GHz like the sampled term, because the review of the
+changes (finding J9) read about 2 uV more hold noise between 10 and 100 GHz. At
+ss_hot_rlow the bench then read 146.4 uV (hold term 127.1 uV) against 145.4 uV
+(``signoff sim`` of the noise bench at ss_hot_rlow on 2026-12-26, commit b1e60d8).
 
 Changes for the application
 ---------------------------
