@@ -91,7 +91,12 @@ Ports
        and eight mismatch samples (run of commit 12d9332).
    * - clk
      - input
-     - 10 MHz CMOS clock, 50 % duty. High samples and low holds.
+     - 10 MHz CMOS clock, 50 % duty. High samples and low holds. Edges must take
+       at most 500 ps from rail to rail, because the input buffer's threshold moves
+       with vdd and a slow edge turns that into sampling-time movement: at ss_cold
+       the sampling edge moved 0.31, 0.44 and 0.72 ps per mV of vdd with 200 ps,
+       500 ps and 1 ns edges (clocks bench and two copies of its deck with the
+       slower edges, 2026-12-26, commit b1e60d8).
    * - trim4 to trim0
      - input
      - offset trim code as static CMOS levels from the host's fuse register,
