@@ -45,7 +45,7 @@ The negative side mirrors the positive one, with csn's top plate on the OTA's in
 | inp, inn | input | differential input, 1.6 Vppd full scale, common mode vcm within 100 mV |
 | outp, outn | output | held output, common mode vcm, 1 pF next-stage load per side |
 | vcm | input | common-mode reference, 0.85 V, 10 pF decoupling on the host side; it drives one gate and draws no DC current (0.03 uA mean of switching charge on the power bench at tt) |
-| clk | input | 10 MHz CMOS clock; high samples, low holds |
+| clk | input | 10 MHz CMOS clock; high samples, low holds; edges of at most 500 ps rail to rail, because a slower edge moves the sampling instant with vdd (0.44 ps/mV at ss_cold with 500 ps edges, 0.72 with 1 ns) |
 | trim4 to trim0 | input | static offset trim code, offset binary (16 is the middle); a higher code raises outp - outn by 0.65 to 0.71 mV a code at tt and 1.80 V, for a range near -10 to +10 mV |
 
 The next stage samples the held output on clk rising. The held output stays within
