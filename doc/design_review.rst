@@ -642,3 +642,57 @@ the section after the table gives the state of each after the change.
        model bench and count its time.
      - Model bench at ss_cold with the ripple tone, and the ripple row at every
        corner.
+
+State after the change
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff sim`` runs of 2026-12-26 on the commits
+named, and the rows are judged again in the clean-clone CI run named under the
+datasheet's results.
+
+- J1: met without a decoupled clock rail. p1a falls through the input buffer, one
+  NOR and its drivers, 204 to 315 ps after clk, and the clocks bench reads 0.14 to
+  0.33 ps/mV at the six corners and crossings (commit 0189bdd). Row
+  sampling_edge_supply.
+- J2: the datasheet's ports table now asks for clk edges of at most 500 ps rail to
+  rail. With the new generator at ss_cold the sampling edge moved 0.31, 0.44 and
+  0.72 ps/mV with 200 ps, 500 ps and 1 ns edges (clocks bench, and two copies of
+  its generated deck with the slower edges, commit b1e60d8). The benches keep
+  200 ps edges.
+- J3: p1 and p1a rise when a copy of p2, delayed on its fall only through four
+  inverters (two with L = 1 um), releases the NOR, so the fall of p1a carries no
+  delay stage. The smallest gap at the boosted gates is 766.6 ps at ff_cold (rows
+  clock_gap and clock_gap_crossing), and hold_valid is 1.68 ns at ff_cold and
+  1.84 ns at ff_hot (fft bench, commit 0189bdd).
+- J4: the advance is taken from gates after all, from the threshold of the
+  inverter that drives p1 from p1a's pin. It reads 162.8 ps at ff_cold and 286.4 ps
+  at ss_cold, inside 150 to 300 ps with about 13 ps to spare at each end (rows
+  p1a_advance and p1a_advance_crossing). The RC on p1 alone was not tried.
+- J5: not changed. The clocks bench still reads p1a at half the supply. The review's
+  8 % difference at the turn-off level is inside the 0.19 ps/mV left at ss_cold.
+- J6: one hold_load cell, placed by tuba_hold and by the loop, ota, noise, trim and
+  model benches, and not by the residue bench. The core's layout no longer draws
+  it, and ``signoff run signoff/core.toml`` passed DRC, LVS and extraction with both
+  planted layout faults caught (commit 5e5cf6d). The whole macro's layout must place
+  and extract the two capacitors.
+- J7: not built. The stage's common-mode loop in the residue configuration stands in
+  the pending list as review:residue_cmfb_loop.
+- J8: the sizer now works at 150 MHz into 2 pF, which raises the tail from 17 to 22
+  times ibias at the same current densities. residue_settling reads 0.0061 to
+  0.179 mV at the four corners with 82.1 degrees or more (commit 75f6116), the power
+  bench 2.30 mW at tt and sfdr_crossing 83.8 dB at ss_hot_rlow.
+- J9: the bench's DC paths are open in the small-signal runs, so the integrals start
+  at 1 Hz (the README gives the reason), and the hold term now ends at 100 GHz like
+  the sampled term. noise_crossing and noise_margin_crossing read 146.4 uV at
+  ss_hot_rlow (commit b1e60d8).
+- J10: the hold load is 4 pF a side together with J8's current. The step bench
+  reads 0.60 mV at ss_cold against 0.8 mV and the fft bench 85.9 dB SFDR there
+  (commit b1e60d8).
+- J11: offset_trimmed is the offset after the search at 1.80 V, which is the
+  tester's figure. offset_supply reads the same code at 1.71 and at 1.89 V at tt,
+  ss_cold and ff_hot, so the read at each corner's own supply is among its two. The
+  added time is in the bench notes.
+- J12: the model bench runs its own ripple record on the schematic (161 s at tt) and
+  prints the model's ripple SFDR and sidebands beside that run's. At ss_cold with the
+  new generator the model reads 89.8 dB against 96.5 dB for the transistors
+  (commit 644a0cf), so the model is pessimistic there.
