@@ -96,7 +96,7 @@ Ports
        with vdd and a slow edge turns that into sampling-time movement: at ss_cold
        the sampling edge moved 0.31, 0.44 and 0.72 ps per mV of vdd with 200 ps,
        500 ps and 1 ns edges (clocks bench and two copies of its deck with the
-       slower edges, 2026-12-26, commit b1e60d8).
+       slower edges, 2026-12-26, commit a790556).
    * - trim4 to trim0
      - input
      - offset trim code as static CMOS levels from the host's fuse register,

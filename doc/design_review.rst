@@ -657,7 +657,7 @@ datasheet's results.
 - J2: the datasheet's ports table now asks for clk edges of at most 500 ps rail to
   rail. With the new generator at ss_cold the sampling edge moved 0.31, 0.44 and
   0.72 ps/mV with 200 ps, 500 ps and 1 ns edges (clocks bench, and two copies of
-  its generated deck with the slower edges, commit b1e60d8). The benches keep
+  its generated deck with the slower edges, commit a790556). The benches keep
   200 ps edges.
 - J3: p1 and p1a rise when a copy of p2, delayed on its fall only through four
   inverters (two with L = 1 um), releases the NOR, so the fall of p1a carries no
@@ -686,8 +686,9 @@ datasheet's results.
   the sampled term. noise_crossing and noise_margin_crossing read 146.4 uV at
   ss_hot_rlow (commit b1e60d8).
 - J10: the hold load is 4 pF a side together with J8's current. The step bench
-  reads 0.60 mV at ss_cold against 0.8 mV and the fft bench 85.9 dB SFDR there
-  (commit b1e60d8).
+  reads 0.60 mV at ss_cold against 0.8 mV (commit 9837ab6), and with the new clock
+  generator the fft bench reads 85.9 dB SFDR and the ripple bench 86.4 dB there
+  (commit 4a643b6).
 - J11: offset_trimmed is the offset after the search at 1.80 V, which is the
   tester's figure. offset_supply reads the same code at 1.71 and at 1.89 V at tt,
   ss_cold and ff_hot, so the read at each corner's own supply is among its two. The
