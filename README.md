@@ -151,10 +151,10 @@ The held outputs and the 64-point spectrum of the fft bench at tt from the same 
 |---|---|
 | schematic, every block | transistors and kit passives only; OTA widths from the sizer |
 | schematic simulation | noise bench, the CMFB half of the loop bench and the model bench, which place the core's cells from the schematic |
-| layout of the core | drawn by `layout/core.py` (OTA, CMFB, sampling capacitors), 52,756 um2 |
+| layout of the core | drawn by `layout/core.py` (OTA, CMFB, sampling capacitors), 52,765 um2; the 4 pF hold load per side is a cell of the sample-and-hold's netlist and is not drawn in the core |
 | DRC, LVS of the core | clean in KLayout and Magic, netgen match |
-| extraction, extracted simulation | capacitance extraction of the core; fft, step, power, clocks, ota, residue, trim and the hold loop run on it at every corner, fft and clocks at two crossings |
-| layout of the other blocks | not drawn (switches, bootstrapped switches, clock generator, bias, trim DAC) |
+| extraction, extracted simulation | capacitance extraction of the core; fft, ripple, step, power, clocks, ota, residue, trim and the hold loop run on it at every corner, fft and clocks at two crossings |
+| layout of the other blocks | not drawn (switches, bootstrapped switches, clock generator, bias, trim DAC, hold load) |
 | gm/ID tables and sizer | `make tables`, `python -m tubahold.size`, checked in CI |
 | error-and-noise model | `tubahold/model.py`, fitted at each corner by the model bench to block runs on the schematic; rows sndr_model and model_agreement met |
 | datasheet | `doc/datasheet.rst`, tables and curves written by `make datasheet` from the clean-clone run of 70828ef |
