@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tubahold.curves import CurveError, held_record, settling_error, spectrum_figure, trim_reads
+from tubahold.curves import CurveError, held_record, ripple_figure, settling_error, spectrum_figure, trim_reads
 
 CASES = Path(__file__).parent / "cases"
 
@@ -74,3 +74,8 @@ def test_spectrum_figure_refuses_a_missing_record(tmp_path):
     write_record(tmp_path / "transistor_64.txt", 0.8 * np.sin(2 * np.pi * 31 * k / 64 + 0.3))
     with pytest.raises(CurveError, match="model_64.txt is missing"):
         spectrum_figure(tmp_path, tmp_path / "out.png", "test")
+
+
+def test_ripple_figure_refuses_a_missing_record(tmp_path):
+    with pytest.raises(CurveError, match="held.txt is missing"):
+        ripple_figure(tmp_path, 1.71, 781.25e3, tmp_path / "out.png", "test")

@@ -127,6 +127,34 @@ def spectrum_figure(folder, out, label):
     return transistor, short_model, long_model
 
 
+def ripple_figure(folder, vdd, ripple_hz, out, label):
+    folder = Path(folder)
+    if not (folder / "held.txt").is_file():
+        raise CurveError(f"{folder / 'held.txt'} is missing (the ripple bench writes it)")
+    tone = spectrum.coherent_bin(ripple_hz, held.FS, held.RECORD)
+    run = held.fft_run(folder, vdd, {"ripple": tone})
+    read = run.early
+    below, above = spectrum.sideband_bins(read.signal_bin, tone, held.RECORD)
+
+    figure, axes = plt.subplots(figsize=(7, 4))
+    bins = np.arange(held.RECORD // 2 + 1)
+    levels = bin_levels(read)
+    axes.stem(bins, levels, bottom=-140, basefmt=" ")
+    marked = [tone, below, above]
+    axes.plot(marked, levels[marked], "o", ms=8, mfc="none", mec="tab:red", label="supply tone and its sidebands")
+    axes.set_ylim(-140, 5)
+    axes.set_xlabel("bin of 64 at 10 MS/s")
+    axes.set_ylabel("dBc")
+    axes.legend(loc="lower right", fontsize=8)
+    axes.set_title(f"{label}, 40 mVpp on vdd at bin {tone}: SFDR {read.sfdr_db:.1f} dB, "
+                   f"sidebands {max(read.dbc(below), read.dbc(above)):.1f} dBc", fontsize=10)
+
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+    return read
+
+
 def settling_figure(folder, vdd, out, label):
     path = Path(folder) / "step.txt"
     if not path.is_file():

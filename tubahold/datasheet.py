@@ -25,6 +25,8 @@ EXTRACTED = {"extracted", "layout"}
 SCHEMATIC_FIGURES = {"loop.cmfb_pm_deg"}
 TRIM_READ = "tt temp=27 sample 1"
 SETTLING_ROW = "settling"
+RIPPLE_ROW = "ripple_sfdr"
+RIPPLE_HZ = 781.25e3
 FIELDS = {"row", "where", "value", "unit", "netlist"}
 
 
@@ -345,6 +347,21 @@ def curves_block(main, root, document, config):
                                                    f"step bench at {where}"),
                 f"Settling of the held differential output after a 1.6 V step at {where}, the worst corner of row "
                 f"{SETTLING_ROW}, against its value 390 ns into the hold.")
+
+    # SUPPLY TONE AT THE WORST CORNER
+    row = next((row for row in rows if row["name"] == RIPPLE_ROW), None)
+    records = main.values_of(RIPPLE_ROW)
+    if row is None or not records:
+        failures.append(f"ripple.png: row {RIPPLE_ROW} has no values in {main.folder}")
+        text.extend([f"``ripple.png`` is not drawn from {main.label}: row {RIPPLE_ROW} has no values.", ""])
+    else:
+        where = worst_where(records, row)
+        corner = corners[corner_of(where, corners)]
+        attempt("ripple.png",
+                lambda out: curves.ripple_figure(main.folder / "spec" / "ripple" / folder_name(where), corner["vdd"],
+                                                 RIPPLE_HZ, out, f"ripple bench at {where}"),
+                f"Spectrum of 64 held samples read where the window opens, with 40 mVpp at 781.25 kHz on vdd, at "
+                f"{where}, the worst corner of row {RIPPLE_ROW}.")
 
     # TRIM OF ONE SAMPLE
     attempt("trim.png",
