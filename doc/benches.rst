@@ -71,14 +71,14 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        staircase of 21 differential levels over 1.6 Vppd through the whole macro,
        one clock cycle a level, each right after its mirror level, then two reads at codes 16 and 24 with the inputs
        at zero; the switch, ota, noise and clocks decks as they stand, and the switch
-       deck again with vdd 20 mV towards the middle of its range; the fft and
-       ripple decks as the transistor runs on bin 31. The model then gives a
+       deck again with vdd 20 mV towards the middle of its range; the fft deck as
+       the transistor run on bin 31. The model then gives a
        4096-point spectrum on bin 2003 with seeded noise, a 64-point one on bin 31
        without noise, the same with the ripple deck's supply tone, and the spur
        breakdown by term
      - sndr_db, sfdr_model_db, sfdr_transistor_open_db, sfdr_gap_db (model
        against the transistors' read where the window opens), edge_ps_per_mv,
-       ripple_sfdr_db and ripple_sideband_dbc beside the ripple run's figures,
+       ripple_sfdr_db and ripple_sideband_dbc for the ripple bench's tone,
        and every parameter with the block run that set it
      - 319 s
    * - residue
@@ -143,9 +143,13 @@ tt took 358 s in the same run. That ``.ci/run`` took 29 minutes (199 CPU minutes
 setup and tests 1.2 minutes, then tubahold 28 (its rows 22, its two planted faults 6),
 with crossings (12 minutes on two cores) and core (7 minutes on one) beside it.
 
-The model bench's clocks and ripple runs came after that run. ``signoff sim`` of the
-model bench at tt on 2026-12-26 (commit 154bd33) took 535 s on a shared machine, of
-which the clocks deck took 76 s and the ripple deck 161 s.
+The model bench's clocks run came after that run. ``signoff sim`` of the model bench
+at tt on 2026-12-26 (commit 154bd33) took 535 s on a shared machine, of which the
+clocks deck took 76 s and a ripple deck 161 s. The model bench no longer runs the
+ripple deck, because in the clean-clone CI run of 2e898dc the model bench's four
+corners ran twice (once for the planted fault of the sampling capacitors, three
+corners at a time), and that fault alone took 17 of the run's 46 minutes. The ripple
+bench's own runs on the extracted core give the transistor figures.
 
 The ``.ci/run`` of 12d9332, with the configurations one after the other on every
 core, took 34 minutes (166 CPU minutes) before the model, residue and crossing noise

@@ -506,9 +506,10 @@ bench's own transistor run is the fft deck, on the same schematic cells.
 model_agreement holds the model's SFDR against that run's read where the window
 opens, where the staircase is read too, and the bench prints the worse of both reads
 beside it. The clocks deck runs inside the model bench at its corner, so k follows
-the clock generator as it stands. The bench also runs the ripple deck (40 mVpp at
-781.25 kHz on vdd, bin 5 of 64) and gives the model the same tone, with its record
-starting at the ripple run's first sampling instant. The model bench places the
+the clock generator as it stands. The bench gives the model the ripple bench's tone
+(40 mVpp at 781.25 kHz on vdd, bin 5 of 64), with its record starting at the first
+sampling instant of the fft deck, which the ripple deck shares. The ripple bench's
+own run at the same corner gives the transistor figures. The model bench places the
 core's cells from the schematic, because it runs at four corners twice in each CI
 run (once more for its planted fault) and the fft deck is much slower on the
 extraction: 168 s at tt on the schematic on an idle machine, against 452 s on the

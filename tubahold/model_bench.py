@@ -327,13 +327,12 @@ def main():
     early = np.interp(transistor.chosen, transistor.time, transistor.wave["outp"] - transistor.wave["outn"])
     np.savetxt(folder / "transistor_64.txt", np.column_stack([np.arange(early.size), early]), fmt="%d %.9e")
 
-    # TRANSISTOR RUN WITH THE SUPPLY TONE
-    ripple_text = (root / "benches/ripple.sp").read_text()
-    supply = ripple_supply(ripple_text)
+    # SUPPLY TONE OF THE RIPPLE BENCH
+    # The ripple bench's own run on the extracted core gives the transistor figures
+    # beside these, so the model bench does not run it again.
+    supply = ripple_supply((root / "benches/ripple.sp").read_text())
     tone_bin = spectrum.coherent_bin(supply.tone_hz, held.FS, SHORT_RECORD)
     sidebands = spectrum.sideband_bins(SHORT_BIN, tone_bin, SHORT_RECORD)
-    _, where = simulate(folder, "ripple", ripple_text)
-    ripple = held.fft_run(where, vdd, {"ripple": tone_bin})
 
     # MODEL SPECTRA
     short = model.record(params, SHORT_RECORD, SHORT_BIN, terms=[t for t in model.TERMS if t != "noise"])
@@ -347,9 +346,10 @@ def main():
     gap = abs(short_result.sfdr_db - transistor.early.sfdr_db)
 
     # MODEL WITH THE SUPPLY TONE
-    # Its record starts where the ripple run took its first sample: p1a falls the
-    # clock path's delay after clk falls, half a period before the hold ends.
-    first_instant = ripple.chosen[0] + held.LEAD - PERIOD / 2 + sampling_delay
+    # Its record starts where the ripple bench takes its first sample, which has the
+    # fft deck's clock: p1a falls the clock path's delay after clk falls, half a
+    # period before the hold ends.
+    first_instant = transistor.chosen[0] + held.LEAD - PERIOD / 2 + sampling_delay
     rippled = model.record(params, SHORT_RECORD, SHORT_BIN, terms=[t for t in model.TERMS if t != "noise"],
                            start=first_instant, supply=supply)
     np.savetxt(folder / "model_ripple_64.txt", np.column_stack([np.arange(rippled.size), rippled]), fmt="%d %.9e")
@@ -403,10 +403,6 @@ def main():
     tone = f"{2 * supply.tone_volts * 1e3:g} mVpp at {supply.tone_hz / 1e3:g} kHz on vdd"
     print(f"model, {SHORT_RECORD} points on bin {SHORT_BIN}, without noise, {tone}")
     print(ripple_result.table(6))
-    print(f"transistors, {SHORT_RECORD} points on bin {SHORT_BIN}, {tone}, read where the window opens")
-    print(ripple.early.table(6))
-    print(f"transistors, {SHORT_RECORD} points on bin {SHORT_BIN}, {tone}, read where the window closes")
-    print(ripple.late.table(6))
 
     print(f"sndr_db = {long_result.sndr_db:.3f}")
     print(f"sfdr_4096_db = {long_result.sfdr_db:.3f}")
@@ -417,11 +413,6 @@ def main():
     print(f"sfdr_gap_db = {gap:.3f}")
     print(f"ripple_sfdr_db = {ripple_result.sfdr_db:.3f}")
     print(f"ripple_sideband_dbc = {max(ripple_result.dbc(side) for side in sidebands):.3f}")
-    print(f"ripple_transistor_sfdr_open_db = {ripple.early.sfdr_db:.3f}")
-    print(f"ripple_transistor_sideband_open_dbc = {max(ripple.early.dbc(side) for side in sidebands):.3f}")
-    print(f"ripple_transistor_sfdr_db = {ripple.sfdr_db:.3f}")
-    reads = (ripple.early, ripple.late)
-    print(f"ripple_transistor_sideband_dbc = {max(read.dbc(side) for read in reads for side in sidebands):.3f}")
     return 0
 
 

@@ -198,12 +198,12 @@ at the two crossings that no CI configuration holds (signoff/outside/crossings.t
 
 `make model` runs the model bench at the four corners, each into build/model/CORNER.
 The bench makes its own block runs at the corner (a staircase through the whole
-macro, the switch, ota, noise and clocks decks, and the fft and ripple decks as its
-transistor runs), fits the error-and-noise model of `tubahold/model.py` to them, and
-prints the model's 4096-point SNDR on bin 2003, its 64-point SFDR on bin 31 against
-the transistor run read where the window opens, its SFDR and timing sidebands with
-the ripple deck's supply tone beside the ripple run's, and the spur breakdown by
-term. The design notes give the model's equations and the run behind each parameter.
+macro, the switch, ota, noise and clocks decks, and the fft deck as its transistor
+run), fits the error-and-noise model of `tubahold/model.py` to them, and prints the
+model's 4096-point SNDR on bin 2003, its 64-point SFDR on bin 31 against the
+transistor run read where the window opens, its SFDR and timing sidebands with the
+ripple bench's supply tone, which the datasheet gives beside the ripple bench's own
+figures at the same corner, and the spur breakdown by term. The design notes give the model's equations and the run behind each parameter.
 
 ## Tools
 
