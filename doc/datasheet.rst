@@ -26,7 +26,9 @@ Features
 - Folded-cascode OTA with a switched-capacitor CMFB, which sets the output common
   mode to vcm.
 - 5-bit offset trim in offset binary, with a step that follows the OTA's 1/gm1 over
-  temperature and does not move with the supply.
+  temperature and changes by about 5 % over the supply range.
+- A sampling edge that moves at most 0.5 ps per mV of supply at every corner, so
+  a 40 mVpp supply tone from a SerDes beside the macro leaves SFDR above 85 dB.
 - Constant-gm bias with start-up, and a transistor clock generator with at least
   500 ps of non-overlap. There is no synthesised logic.
 - The core (OTA, CMFB and the common-centroid sampling-capacitor pair) is drawn. The
@@ -674,8 +676,9 @@ Offset trim
 -----------
 
 The trim pins take a 5-bit code in offset binary. Raising the code by one raises
-outp minus outn by one step of the trim DAC, close to 0.7 mV (``step_mv`` on the
-trim bench). The code is set once at the tester and then held by the host.
+outp minus outn by one step of the trim DAC, 0.53 to 0.62 mV at 1.80 V and 27 C
+over the three process corners and eight mismatch samples (``step_mv`` on the trim
+bench). The step falls by about 5 % from 1.71 to 1.89 V. The code is set once at the tester and then held by the host.
 
 .. list-table::
    :header-rows: 1
@@ -716,7 +719,7 @@ The tester trims each part at 1.80 V and 27 C, with the clock running at 10 MHz:
 
 A search takes at most eight reads. The result is in range only when zero lies
 between the reads of the code found and the code above it. A part whose offset lies
-beyond the trim range, about 9 mV either way at the smallest step, ends at code 0
+beyond the trim range, about 8 mV either way at the smallest step, ends at code 0
 or 31 out of range, and so does a DAC of the wrong sign. ``tubahold/trim.py`` holds
 the search, and the trim bench runs it on the whole macro inside one transient.
 

@@ -15,7 +15,7 @@ gain. A switched-capacitor CMFB with two refresh pairs, one for each phase, sets
 output common mode to vcm. A constant-gm bias feeds every block, and a 5-bit current
 DAC in the OTA's folding branch trims the offset at the tester. Its unit current is
 vcm across a poly resistor matched to the bias resistor, so one step follows 1/gm1
-of the OTA and not the supply.
+of the OTA and changes by only about 5 % from 1.71 to 1.89 V.
 
 The core (OTA, CMFB and the common-centroid sampling-capacitor pair) is drawn, and
 every whole-macro figure below comes from its extracted netlist. The OTA widths are
@@ -46,7 +46,7 @@ The negative side mirrors the positive one, with csn's top plate on the OTA's in
 | outp, outn | output | held output, common mode vcm, 1 pF next-stage load per side |
 | vcm | input | common-mode reference, 0.85 V, 10 pF decoupling on the host side; it drives one gate and draws no DC current (0.03 uA mean of switching charge on the power bench at tt) |
 | clk | input | 10 MHz CMOS clock; high samples, low holds; edges of at most 500 ps rail to rail, because a slower edge moves the sampling instant with vdd (0.44 ps/mV at ss_cold with 500 ps edges, 0.72 with 1 ns) |
-| trim4 to trim0 | input | static offset trim code, offset binary (16 is the middle); a higher code raises outp - outn by 0.65 to 0.71 mV a code at tt and 1.80 V, for a range near -10 to +10 mV |
+| trim4 to trim0 | input | static offset trim code, offset binary (16 is the middle); a higher code raises outp - outn by 0.53 to 0.61 mV a code at tt and 1.80 V over eight mismatch samples, for a range near -8.5 to +8 mV at the smallest step |
 
 The next stage samples the held output on clk rising. The held output stays within
 0.1 mV of its value from 0.2 ns before clk rises at the pins until at least 1 ns
