@@ -727,6 +727,59 @@ A code found at 1.80 V holds the offset within 1 mV from 1.71 to 1.89 V (row
 ``offset_supply``), and the stretch row ``offset_over_temperature_stretch`` reads the
 27 C code at -40 and 85 C.
 
+Supply noise
+------------
+
+The macro shares its supply with a SerDes, whose switching puts tones and noise on
+vdd. The falling edge of p1a, which sets the sampling instant, leaves clk through
+the input buffer, one NOR and the p1a drivers only, so a change of vdd moves the
+instant by at most 0.33 ps per mV (row ``sampling_edge_supply``, the clocks bench's
+20 mV step). A supply tone then shows as timing sidebands on either side of the
+signal, and the ripple bench reads them with 40 mVpp at 781.25 kHz on vdd, centred
+so that vdd stays inside 1.71 to 1.89 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - edge (ps/mV)
+     - SFDR with the tone (dB)
+     - sidebands (dBc)
+     - tone's own bin (dBc)
+     - model's sidebands (dBc)
+   * - tt
+     - 0.195
+     - 95.1
+     - -96.1
+     - -115.5
+     - -91.4
+   * - ss_cold
+     - 0.31
+     - 86.4
+     - -97.2
+     - -115.3
+     - -89.8
+   * - ss_hot
+     - 0.33
+     - 88.5
+     - -95.8
+     - -110.9
+     - -90.1
+   * - ff_hot
+     - 0.14
+     - 85.1
+     - -96.5
+     - -114.9
+     - -92.8
+
+The sidebands are the worse of the two reads, on the extracted core. The model
+bench's prediction for the same tone, from the clocks bench's figure at the corner
+and the switches' on-resistance against vdd, lies 4 to 7 dB above the transistor
+figure, so the model is pessimistic here. The clk edges must stay within 500 ps
+rail to rail (see Ports). 1 mV rms of supply noise at 0.33 ps/mV is 0.33 ps rms of
+aperture jitter, about 5.7 uV rms at full scale at 4.84 MHz. The figures are from
+the clean-clone CI run named under the results.
+
 What is not met
 ---------------
 
