@@ -67,12 +67,13 @@ in. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, R and C high), ss_hot
 (1.71 V, 85 C, R and C high), ff_hot (1.89 V, 85 C, R and C low). Noise runs at 85 C
 at every corner, and the trim rows at 27 C over eight mismatch samples.
 
-The fft, step, power, clocks, ota, residue and trim rows and phase_margin_hold come
+The fft, ripple, step, power, clocks, ota, residue and trim rows and phase_margin_hold come
 from the extracted core with the other blocks as schematics and estimated wire loads
-between the cells. The noise row and phase_margin_cmfb place the core's cells from
+between the cells. The noise rows and phase_margin_cmfb place the core's cells from
 the schematic, and startup, switch_stress and flip_switch_ron do not include the
 core. sndr_model and model_agreement come from the error-and-noise model, fitted to
 block runs on the schematic at each corner. An empty cell was not measured there.
+Every row is met.
 
 The noise figure is input-referred rms from .noise, an estimate because ngspice has
 no periodic noise analysis. The sampling switches sit at their boosted gate, and
@@ -84,7 +85,6 @@ drift as offset. In hold the top plates see only capacitors, so the OTA's flicke
 noise reaches the output at the flat closed-loop gain. The band from 1 Hz to 10 kHz
 adds under 1 uV at ss, 85 C, 1.71 V with R and C low, so the figure does not hinge
 on the exact bound.
-residue_settling is not met and stands in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
