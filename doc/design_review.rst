@@ -693,7 +693,11 @@ datasheet's results.
   tester's figure. offset_supply reads the same code at 1.71 and at 1.89 V at tt,
   ss_cold and ff_hot, so the read at each corner's own supply is among its two. The
   added time is in the bench notes.
-- J12: the model bench runs its own ripple record on the schematic (161 s at tt) and
-  prints the model's ripple SFDR and sidebands beside that run's. At ss_cold with the
-  new generator the model reads 89.8 dB against 96.5 dB for the transistors
-  (commit 644a0cf), so the model is pessimistic there.
+- J12: the model bench prints the model's ripple SFDR and sidebands for the ripple
+  bench's tone, and the datasheet's supply noise table gives them beside the ripple
+  bench's figures at the same corner. The model bench ran its own ripple record on
+  the schematic at first, but in the clean-clone CI run of 2e898dc that made its
+  planted fault take 17 of the run's 46 minutes, so the ripple bench's run on the
+  extracted core gives the transistor figures. The model's sidebands lie 4 to 7 dB
+  above the transistors' at the four corners (that run), so the model is
+  pessimistic there.
