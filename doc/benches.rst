@@ -148,7 +148,7 @@ at tt on 2026-12-26 (commit 154bd33) took 535 s on a shared machine, of which th
 clocks deck took 76 s and a ripple deck 161 s. The model bench no longer runs the
 ripple deck, because in the clean-clone CI run of 2e898dc the model bench's four
 corners ran twice (once for the planted fault of the sampling capacitors, three
-corners at a time), and that fault alone took 17 of the run's 46 minutes. The ripple
+corners at a time), and that fault alone took 17 of the run's 45 minutes. The ripple
 bench's own runs on the extracted core give the transistor figures.
 
 The ``.ci/run`` of 12d9332, with the configurations one after the other on every

@@ -697,7 +697,7 @@ datasheet's results.
   bench's tone, and the datasheet's supply noise table gives them beside the ripple
   bench's figures at the same corner. The model bench ran its own ripple record on
   the schematic at first, but in the clean-clone CI run of 2e898dc that made its
-  planted fault take 17 of the run's 46 minutes, so the ripple bench's run on the
+  planted fault take 17 of the run's 45 minutes, so the ripple bench's run on the
   extracted core gives the transistor figures. The model's sidebands lie 4 to 7 dB
   above the transistors' at the four corners (that run), so the model is
   pessimistic there.
