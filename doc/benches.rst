@@ -143,6 +143,15 @@ tt took 358 s in the same run. That ``.ci/run`` took 29 minutes (199 CPU minutes
 setup and tests 1.2 minutes, then tubahold 28 (its rows 22, its two planted faults 6),
 with crossings (12 minutes on two cores) and core (7 minutes on one) beside it.
 
+The ``.ci/run`` of 4fa6dbd, on a clean clone with an empty HOME, took 38 minutes
+(222 CPU minutes): setup and tests 1.2 minutes, then tubahold 37 on seven cores (its
+rows 25, its two planted faults 11.5), with crossings (18 minutes) and then core
+(4 minutes) on the eighth. No two runs shared a core. The longest runs were the
+model bench at tt (6.6 minutes), the fft bench's second mismatch sample at tt (5.7)
+and the ripple bench at ss_cold (5.0), each inside a third of its 30-minute limit
+with every core busy. The trim bench's forty runs took 39.6 CPU minutes together,
+with the reads at both supply ends at tt, ss_cold and ff_hot.
+
 The model bench's clocks run came after that run. ``signoff sim`` of the model bench
 at tt on 2026-12-26 (commit 154bd33) took 535 s on a shared machine, of which the
 clocks deck took 76 s and a ripple deck 161 s. The model bench no longer runs the

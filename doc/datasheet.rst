@@ -196,31 +196,31 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - state
    * - ``function_typical``
      - >= 50
-     - 92.44
-     - 92.44
-     - 92.44
+     - 94.57
+     - 94.57
+     - 94.57
      - dB
      - extracted core
      - met
    * - ``function``
      - >= 50
-     - 85.38
-     - 92.44
-     - 92.44
+     - 84.62
+     - 94.57
+     - 94.57
      - dB
      - extracted core
      - met
    * - ``sfdr``
      - >= 64
-     - 85.63
-     - 94.3
-     - 94.3
+     - 84.85
+     - 95.37
+     - 95.37
      - dB
      - extracted core
      - met
    * - ``cmfb_settling``
      - <= 1
-     - 0.3998
+     - 0.2998
      - 0.3998
      - 0.3998
      - us
@@ -228,73 +228,73 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``settling``
      - <= 0.8
-     - 0.0001
-     - 0.0002
-     - 0.1542
+     - 0.0022
+     - 0.0048
+     - 0.3184
      - mV
      - extracted core
      - met
    * - ``noise``
      - <= 170
-     - 140.2
-     - 148.9
-     - 160.3
+     - 125.4
+     - 133.5
+     - 144.2
      - uV
      - schematic
      - met
    * - ``offset_trimmed``
      - <= 1
-     - 0.0146
-     - 0.2949
-     - 0.3738
+     - 0.029
+     - 0.2704
+     - 0.2704
      - mV
      - extracted core
      - met
    * - ``offset_untrimmed`` (stretch)
      - reported
-     - 0.1779
-     - 3.063
-     - 3.095
+     - 0.1593
+     - 3.097
+     - 3.153
      - mV
      - extracted core
      - stretch
    * - ``phase_margin_hold``
      - >= 55
-     - 79.07
-     - 79.36
-     - 80.27
+     - 80.33
+     - 80.39
+     - 81.09
      - deg
      - extracted core
      - met
    * - ``phase_margin_cmfb``
      - >= 55
-     - 73.44
-     - 76.61
-     - 78.04
+     - 76.25
+     - 79
+     - 80.32
      - deg
      - schematic
      - met
    * - ``power``
      - <= 4.5
-     - 1.939
-     - 1.939
-     - 1.939
+     - 2.289
+     - 2.289
+     - 2.289
      - mW
      - extracted core
      - met
    * - ``sndr_model``
      - >= 60
-     - 70.78
-     - 71.54
-     - 72.05
+     - 71.64
+     - 72.48
+     - 72.94
      - dB
      - model
      - met
    * - ``model_agreement``
      - <= 3
-     - 0.257
-     - 0.635
-     - 0.874
+     - 0.047
+     - 0.135
+     - 0.186
      - dB
      - model
      - met
@@ -316,25 +316,25 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``clock_gap``
      - >= 500
-     - 843.4
-     - 1027
-     - 1324
+     - 827.4
+     - 1020
+     - 1315
      - ps
      - extracted core
      - met
    * - ``sfdr_typical_stretch`` (stretch)
      - >= 70
-     - 94.3
-     - 94.3
-     - 94.3
+     - 95.37
+     - 95.37
+     - 95.37
      - dB
      - extracted core
      - stretch
    * - ``offset_over_temperature_stretch`` (stretch)
      - <= 2
-     - 0.0001
-     - 0.3607
-     - 0.3607
+     - 0.0039
+     - 0.385
+     - 0.385
      - mV
      - extracted core
      - stretch
@@ -348,15 +348,15 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``hold_valid``
      - >= 1
-     - 1.928
-     - 2.204
-     - 2.863
+     - 1.85
+     - 2.169
+     - 2.736
      - ns
      - extracted core
      - met
    * - ``cmfb_settling_margin``
      - <= 0.7
-     - 0.3998
+     - 0.2998
      - 0.3998
      - 0.3998
      - us
@@ -364,33 +364,49 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``sfdr_mismatch``
      - >= 64
-     - 93.01
-     - 93.01
-     - 97.86
+     - 94.31
+     - 94.31
+     - 96.13
+     - dB
+     - extracted core
+     - met
+   * - ``sampling_edge_supply``
+     - <= 0.5
+     - 0.14
+     - 0.195
+     - 0.33
+     - ps/mV
+     - extracted core
+     - met
+   * - ``ripple_sfdr``
+     - >= 64
+     - 85.11
+     - 95.05
+     - 95.05
      - dB
      - extracted core
      - met
    * - ``p1a_advance``
      - >= 150 and <= 300
-     - 204.4
-     - 220.7
-     - 254
+     - 178.5
+     - 213.2
+     - 286.3
      - ps
      - extracted core
      - met
    * - ``gbw``
      - >= 120
-     - 129.4
-     - 169
-     - 225.1
+     - 157.3
+     - 202.8
+     - 265.9
      - MHz
      - extracted core
      - met
    * - ``offset_supply``
      - <= 1
-     - 0.0586
-     - 0.3158
-     - 0.3158
+     - 0.0416
+     - 0.3106
+     - 0.3126
      - mV
      - extracted core
      - met
@@ -402,22 +418,30 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - uA
      - schematic
      - met
+   * - ``noise_margin``
+     - <= 150
+     - 125.4
+     - 133.5
+     - 144.2
+     - uV
+     - schematic
+     - met
    * - ``residue_phase_margin``
      - >= 55
-     - 84.88
-     - 85.05
-     - 85.17
+     - 82.12
+     - 82.17
+     - 82.76
      - deg
      - extracted core
      - met
    * - ``residue_settling``
      - <= 0.8
-     - 0.0233
-     - 1.159
-     - 23.34
+     - 0.0061
+     - 0.0061
+     - 0.1794
      - mV
      - extracted core
-     - open
+     - met
 
 Rows of ``signoff/crossings.toml`` at ss_hot_rlow, ff_cold:
 
@@ -435,17 +459,17 @@ Rows of ``signoff/crossings.toml`` at ss_hot_rlow, ff_cold:
      - state
    * - ``function_crossing``
      - >= 50
-     - 82.35
+     - 82.67
      -
-     - 99.68
+     - 99.55
      - dB
      - extracted core
      - met
    * - ``sfdr_crossing``
      - >= 64
-     - 83.7
+     - 83.01
      -
-     - 100.8
+     - 100.9
      - dB
      - extracted core
      - met
@@ -467,33 +491,49 @@ Rows of ``signoff/crossings.toml`` at ss_hot_rlow, ff_cold:
      - met
    * - ``hold_valid_crossing``
      - >= 1
-     - 1.742
+     - 1.683
      -
-     - 2.542
+     - 2.514
      - ns
      - extracted core
      - met
    * - ``clock_gap_crossing``
      - >= 500
-     - 771.3
+     - 767.1
      -
-     - 1491
+     - 1363
      - ps
+     - extracted core
+     - met
+   * - ``sampling_edge_supply_crossing``
+     - <= 0.5
+     - 0.155
+     -
+     - 0.255
+     - ps/mV
      - extracted core
      - met
    * - ``p1a_advance_crossing``
      - >= 150 and <= 300
-     - 181.8
+     - 162.9
      -
-     - 192.7
+     - 259
      - ps
      - extracted core
      - met
    * - ``noise_crossing``
      - <= 170
-     - 160.3
+     - 144.2
      -
-     - 162.8
+     - 146.4
+     - uV
+     - schematic
+     - met
+   * - ``noise_margin_crossing``
+     - <= 150
+     - 144.2
+     -
+     - 146.4
      - uV
      - schematic
      - met
@@ -514,18 +554,18 @@ Rows of ``signoff/core.toml`` at tt, ss_cold, ff_hot:
      - state
    * - ``core_gbw``
      - >= 120
-     - 129.4
-     - 169
-     - 225.1
+     - 157.3
+     - 202.8
+     - 265.9
      - MHz
      - extracted
      - met
 
 The tables come from:
 
-- the tubahold run on commit 70828ef, report of 2026-12-25 17:55 UTC
-- the crossings run on commit 70828ef, report of 2026-12-25 17:38 UTC
-- the core run on commit 70828ef, report of 2026-12-25 17:32 UTC
+- the tubahold run on commit 4fa6dbd, report of 2026-12-26 04:20 UTC
+- the crossings run on commit 4fa6dbd, report of 2026-12-26 04:01 UTC
+- the core run on commit 4fa6dbd, report of 2026-12-26 04:05 UTC
 
 Each row is judged as its configuration states:
 
@@ -595,6 +635,12 @@ Each row is judged as its configuration states:
 ``sfdr_mismatch``
    1.6 Vppd at 4.84375 MHz, 64 held samples, the worse of the reads where the window opens and where it closes
 
+``sampling_edge_supply``
+   change of p1a's falling edge delay from clk for a 20 mV supply step inside one transient, magnitude; a SerDes beside the macro puts its supply noise on vdd
+
+``ripple_sfdr``
+   fft bench with 40 mVpp at 781.25 kHz (bin 5) on vdd, centred so that vdd stays inside 1.71 to 1.89 V, extracted core; the worse of the two reads
+
 ``p1a_advance``
    p1a falls this long before p1, so the top plates are opened first
 
@@ -606,6 +652,9 @@ Each row is judged as its configuration states:
 
 ``startup_slow_ramp``
    constant-gm reference current 1 ms after a 10 ms supply ramp; the start-up must work at DC
+
+``noise_margin``
+   the design target inside the specification's 170 uV, with the sampling switch's gate at its boosted level and the integral from 1 Hz
 
 ``residue_phase_margin``
    hold loop of the extracted core with a second 2.5 pF capacitor per side on the top plates, beta near 0.45 as in the later 1.5-bit residue stage; Tian probe at the bottom plates
@@ -631,11 +680,17 @@ Each row is judged as its configuration states:
 ``clock_gap_crossing``
    smallest non-overlap between p1 or p1a and p2, both ways, at the switch gates, the input switches' at their boosted gates; ff at -40 C is faster than ff_hot for this clock generator
 
+``sampling_edge_supply_crossing``
+   change of p1a's falling edge delay from clk for a 20 mV supply step, magnitude
+
 ``p1a_advance_crossing``
    p1a falls this long before p1
 
 ``noise_crossing``
    input-referred rms, differential: sampled kT/C plus hold-phase OTA noise, an estimate from .noise; hot devices with a low resistor give the largest noise
+
+``noise_margin_crossing``
+   the design target inside the specification's 170 uV at the crossing with the most noise
 
 ``core_gbw``
    OTA of the drawn core in its hold loop on its own bias cell, into the sizer's load
@@ -656,19 +711,23 @@ them.
 
 .. figure:: spectrum_tt.png
 
-   Spectra at tt. Above, 64 held samples of the transistor circuit read where the window opens, with the model's 64 points without noise. Below, the model's 4096 points on bin 2003 with noise. From the tubahold run on commit 70828ef, report of 2026-12-25 17:55 UTC.
+   Spectra at tt. Above, 64 held samples of the transistor circuit read where the window opens, with the model's 64 points without noise. Below, the model's 4096 points on bin 2003 with noise. From the tubahold run on commit 4fa6dbd, report of 2026-12-26 04:20 UTC.
 
 .. figure:: settling.png
 
-   Settling of the held differential output after a 1.6 V step at ss_cold, the worst corner of row settling, against its value 390 ns into the hold. From the tubahold run on commit 70828ef, report of 2026-12-25 17:55 UTC.
+   Settling of the held differential output after a 1.6 V step at ss_cold, the worst corner of row settling, against its value 390 ns into the hold. From the tubahold run on commit 4fa6dbd, report of 2026-12-26 04:20 UTC.
+
+.. figure:: ripple.png
+
+   Spectrum of 64 held samples read where the window opens, with 40 mVpp at 781.25 kHz on vdd, at ff_hot, the worst corner of row ripple_sfdr. From the tubahold run on commit 4fa6dbd, report of 2026-12-26 04:20 UTC.
 
 .. figure:: trim.png
 
-   Held offset against trim code at 1.80 V in the trim bench at tt temp=27 sample 1, the line through the chosen code at the step the bench measured. From the tubahold run on commit 70828ef, report of 2026-12-25 17:55 UTC.
+   Held offset against trim code at 1.80 V in the trim bench at tt temp=27 sample 1, the line through the chosen code at the step the bench measured. From the tubahold run on commit 4fa6dbd, report of 2026-12-26 04:20 UTC.
 
 .. figure:: core_layout.png
 
-   The drawn core (OTA, CMFB and sampling capacitors), from the GDS that the runs judged. From the tubahold run on commit 70828ef, report of 2026-12-25 17:55 UTC.
+   The drawn core (OTA, CMFB and sampling capacitors), from the GDS that the runs judged. From the tubahold run on commit 4fa6dbd, report of 2026-12-26 04:20 UTC.
 
 .. generated curves end
 
@@ -795,14 +854,12 @@ file by ``make datasheet``.
 
    * - item
      - why it is open
-   * - ``tubahold:spec:residue_settling``
-     - at beta 0.46 the OTA slews after the worst residue step and then settles with a loop bandwidth of 18 to 25 MHz, so 45 ns after the step the residue bench reads 1.16 mV at tt, 5.92 mV at ss_hot and 23.3 mV at ss_cold against 0.8 mV; ff_hot reads 0.023 mV
-   * - ``review:noise_bench``
-     - the noise bench holds the sampling switch at its DC operating point, its gate 0.72 to 0.89 V above the input at 85 C against about 1.4 V when boosted; with the gate forced to its boosted level a run of the review read the sampled term 3.6 uV higher, and flicker noise below the plan's 10 kHz lower bound adds about 16 uV; with both, the review's estimate at ss, 85 C, 1.71 V with R and C low is 166.5 uV against 170 uV
    * - ``review:model_trim``
      - the model's trim term runs the tester's search, with noisy reads, on the offset of its corner's staircase, which has no mismatch; it gives no trim yield over parts, which only the trim rows over eight mismatch samples show
    * - ``review:model_transistor_run``
      - the model bench's transistor run places the core's cells from the schematic, so model_agreement holds the model against the schematic; in the clean-clone CI run of 875b5bc the extracted core read 0.4 to 2.6 dB lower SFDR than that run, and the model's SFDR lay 0.7 to 1.7 dB from the extracted figure; on the extraction the model bench would take about three times its CPU, eight times a CI run
+   * - ``review:residue_cmfb_loop``
+     - the residue bench reads only the differential hold loop; the stage's common-mode loop with the residue stage's loads and no hold load is measured nowhere (a copy of the loop bench at ff_hot read 75.7 deg against 78.0 deg with the hold load)
 
 .. generated pending end
 

@@ -58,7 +58,7 @@ closes, and reports the worse.
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit 70828ef, which ran
+The tables come from `.ci/run` on a clean clone of commit 4fa6dbd, which ran
 `signoff run` on the three configurations; `python -m tubahold.datasheet --markdown`
 wrote them from each run's `spec/values.csv`. The datasheet gives the same runs as
 minimum, typical and maximum, written by `make datasheet`. Each cell is the worst
@@ -88,34 +88,37 @@ on the exact bound.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| function_typical | >= 50 | dB | 92.44 |  |  |  |
-| function | >= 50 | dB | 92.44 | 89.43 | 90.06 | 85.38 |
-| sfdr | >= 64 | dB | 94.3 | 91.51 | 90.48 | 85.63 |
-| cmfb_settling | <= 1 | us | 0.3998 | 0.3998 | 0.3998 | 0.3998 |
-| settling | <= 0.8 | mV | 0.0002 | 0.1542 | 0.0287 | 0.0001 |
-| noise | <= 170 | uV | 148.9 | 140.2 | 140.2 | 160.3 |
-| offset_trimmed | <= 1 | mV | 0.2949 | 0.3738 |  | 0.2297 |
-| offset_untrimmed (stretch) | reported | mV | 3.063 | 3.062 |  | 3.095 |
-| phase_margin_hold | >= 55 | deg | 79.36 | 79.85 | 80.27 | 79.07 |
-| phase_margin_cmfb | >= 55 | deg | 76.61 | 73.44 | 75.09 | 78.04 |
-| power | <= 4.5 | mW | 1.939 |  |  |  |
-| sndr_model | >= 60 | dB | 71.54 | 72.05 | 72.02 | 70.78 |
-| model_agreement | <= 3 | dB | 0.635 | 0.874 | 0.257 | 0.343 |
+| function_typical | >= 50 | dB | 94.57 |  |  |  |
+| function | >= 50 | dB | 94.57 | 85.51 | 88.26 | 84.62 |
+| sfdr | >= 64 | dB | 95.37 | 85.92 | 88.58 | 84.85 |
+| cmfb_settling | <= 1 | us | 0.3998 | 0.3998 | 0.2998 | 0.3998 |
+| settling | <= 0.8 | mV | 0.0048 | 0.3184 | 0.0721 | 0.0022 |
+| noise | <= 170 | uV | 133.5 | 125.4 | 125.4 | 144.2 |
+| offset_trimmed | <= 1 | mV | 0.2704 | 0.2115 |  | 0.2465 |
+| offset_untrimmed (stretch) | reported | mV | 3.097 | 3.074 |  | 3.153 |
+| phase_margin_hold | >= 55 | deg | 80.39 | 80.43 | 81.09 | 80.33 |
+| phase_margin_cmfb | >= 55 | deg | 79 | 76.25 | 77.62 | 80.32 |
+| power | <= 4.5 | mW | 2.289 |  |  |  |
+| sndr_model | >= 60 | dB | 72.48 | 72.91 | 72.94 | 71.64 |
+| model_agreement | <= 3 | dB | 0.135 | 0.067 | 0.186 | 0.047 |
 | startup | >= 10 | uA | 20.05 | 12.28 | 18.84 | 32.86 |
 | switch_stress | <= 1 |  | 0.979 | 0.9778 | 0.9845 | 0.9656 |
-| clock_gap | >= 500 | ps | 1027 | 843.4 | 1324 | 985.3 |
-| sfdr_typical_stretch (stretch) | >= 70 | dB | 94.3 |  |  |  |
-| offset_over_temperature_stretch (stretch) | <= 2 | mV | 0.3607 |  |  |  |
+| clock_gap | >= 500 | ps | 1020 | 827.4 | 1315 | 848.1 |
+| sfdr_typical_stretch (stretch) | >= 70 | dB | 95.37 |  |  |  |
+| offset_over_temperature_stretch (stretch) | <= 2 | mV | 0.385 |  |  |  |
 | flip_switch_ron | <= 300 | ohm | 66.55 | 155.9 | 135.1 | 50.64 |
-| hold_valid | >= 1 | ns | 2.204 | 2.658 | 2.863 | 1.928 |
-| cmfb_settling_margin | <= 0.7 | us | 0.3998 | 0.3998 | 0.3998 | 0.3998 |
-| sfdr_mismatch | >= 64 | dB | 93.01 |  |  |  |
-| p1a_advance | >= 150 and <= 300 | ps | 220.7 | 226.9 | 254 | 204.4 |
-| gbw | >= 120 | MHz | 169 | 129.4 | 145.5 | 225.1 |
-| offset_supply | <= 1 | mV | 0.3158 |  |  |  |
+| hold_valid | >= 1 | ns | 2.169 | 2.559 | 2.736 | 1.85 |
+| cmfb_settling_margin | <= 0.7 | us | 0.3998 | 0.3998 | 0.2998 | 0.3998 |
+| sfdr_mismatch | >= 64 | dB | 94.31 |  |  |  |
+| sampling_edge_supply | <= 0.5 | ps/mV | 0.195 | 0.31 | 0.33 | 0.14 |
+| ripple_sfdr | >= 64 | dB | 95.05 | 86.4 | 88.53 | 85.11 |
+| p1a_advance | >= 150 and <= 300 | ps | 213.2 | 286.3 | 260.6 | 178.5 |
+| gbw | >= 120 | MHz | 202.8 | 157.3 | 174.1 | 265.9 |
+| offset_supply | <= 1 | mV | 0.3106 | 0.3041 |  | 0.3126 |
 | startup_slow_ramp | >= 10 | uA | 20.05 | 12.45 | 18.84 | 32.86 |
-| residue_phase_margin | >= 55 | deg | 85.05 | 84.93 | 85.17 | 84.88 |
-| residue_settling | <= 0.8 | mV | 1.159 | 23.34 | 5.915 | 0.0233 |
+| noise_margin | <= 150 | uV | 133.5 | 125.4 | 125.4 | 144.2 |
+| residue_phase_margin | >= 55 | deg | 82.17 | 82.15 | 82.76 | 82.12 |
+| residue_settling | <= 0.8 | mV | 0.0061 | 0.1794 | 0.0421 | 0.0075 |
 
 The crossings of the specification's ranges that are kept as rows, on the extracted
 core but for noise_crossing, which places the core's cells from the schematic
@@ -124,21 +127,23 @@ R and C low; noise runs at 85 C at both):
 
 | row | limit | unit | ss_hot_rlow | ff_cold |
 |---|---|---|---|---|
-| function_crossing | >= 50 | dB | 82.35 | 99.68 |
-| sfdr_crossing | >= 64 | dB | 83.7 | 100.8 |
+| function_crossing | >= 50 | dB | 82.67 | 99.55 |
+| sfdr_crossing | >= 64 | dB | 83.01 | 100.9 |
 | cmfb_settling_crossing | <= 1 | us | 0.3998 | 0.3998 |
 | cmfb_settling_margin_crossing | <= 0.7 | us | 0.3998 | 0.3998 |
-| hold_valid_crossing | >= 1 | ns | 2.542 | 1.742 |
-| clock_gap_crossing | >= 500 | ps | 1491 | 771.3 |
-| p1a_advance_crossing | >= 150 and <= 300 | ps | 192.7 | 181.8 |
-| noise_crossing | <= 170 | uV | 162.8 | 160.3 |
+| hold_valid_crossing | >= 1 | ns | 2.514 | 1.683 |
+| clock_gap_crossing | >= 500 | ps | 1363 | 767.1 |
+| sampling_edge_supply_crossing | <= 0.5 | ps/mV | 0.255 | 0.155 |
+| p1a_advance_crossing | >= 150 and <= 300 | ps | 259 | 162.9 |
+| noise_crossing | <= 170 | uV | 146.4 | 144.2 |
+| noise_margin_crossing | <= 150 | uV | 146.4 | 144.2 |
 
 The drawn core alone (signoff/core.toml: DRC, LVS, extraction, and the OTA bench on
-the extracted core; 52,756 um2):
+the extracted core; 52,765 um2):
 
 | row | limit | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| core_gbw | >= 120 | MHz | 169 | 129.4 | 225.1 |
+| core_gbw | >= 120 | MHz | 202.8 | 157.3 | 265.9 |
 
 The held outputs and the 64-point spectrum of the fft bench at tt from the same run
 (`python -m tubahold.plots`):
@@ -157,7 +162,7 @@ The held outputs and the 64-point spectrum of the fft bench at tt from the same 
 | layout of the other blocks | not drawn (switches, bootstrapped switches, clock generator, bias, trim DAC, hold load) |
 | gm/ID tables and sizer | `make tables`, `python -m tubahold.size`, checked in CI |
 | error-and-noise model | `tubahold/model.py`, fitted at each corner by the model bench to block runs on the schematic; rows sndr_model and model_agreement met |
-| datasheet | `doc/datasheet.rst`, tables and curves written by `make datasheet` from the clean-clone run of 70828ef |
+| datasheet | `doc/datasheet.rst`, tables and curves written by `make datasheet` from the clean-clone run of 4fa6dbd |
 
 Rows and parts that are not met or not built are listed in `signoff/pending`, each
 with its reason. CI prints that list.
