@@ -862,6 +862,14 @@ Trim and model
   corner, as a timing term, and the model bench prints its prediction for the ripple
   bench's tone beside the transistor figure.
 
+As built, the plan changed in three places. The hold load is 4 pF a side, not
+2 pF, because the corrected noise bench read 170.2 uV at ss_hot_rlow with 2 pF (see
+the note on noise above the 150 uV target). The sizer runs at 150 MHz into 2 pF,
+which gives the residue stage its slew current at ss_cold. The model bench gives
+the model's ripple figures only, and the ripple bench's own run on the extracted
+core gives the transistor figures beside them, because the model bench's own ripple
+run made CI too long.
+
 Sampling instant on the supply
 ------------------------------
 
@@ -998,11 +1006,3 @@ every corner.
 
 The notes on the advance from a resistor difference and on the hold window at the
 next stage's clock edge describe the generator before this change.
-
-As built, the plan changed in three places. The hold load is 4 pF a side, not
-2 pF, because the corrected noise bench read 170.2 uV at ss_hot_rlow with 2 pF (see
-the note on noise above the 150 uV target). The sizer runs at 150 MHz into 2 pF,
-which gives the residue stage its slew current at ss_cold. The model bench gives
-the model's ripple figures only, and the ripple bench's own run on the extracted
-core gives the transistor figures beside them, because the model bench's own ripple
-run made CI too long.
