@@ -333,35 +333,29 @@ def curves_block(main, root, document, config):
             "Spectra at tt. Above, 64 held samples of the transistor circuit read where the window opens, with the "
             "model's 64 points without noise. Below, the model's 4096 points on bin 2003 with noise.")
 
-    # SETTLING AT THE WORST CORNER
-    row = next((row for row in rows if row["name"] == SETTLING_ROW), None)
-    records = main.values_of(SETTLING_ROW)
-    if row is None or not records:
-        failures.append(f"settling.png: row {SETTLING_ROW} has no values in {main.folder}")
-        text.extend([f"``settling.png`` is not drawn from {main.label}: row {SETTLING_ROW} has no values.", ""])
-    else:
+    def at_worst_corner(name, row_name, bench, draw, caption):
+        """A curve from the bench's run at the corner where the row reads worst."""
+        row = next((row for row in rows if row["name"] == row_name), None)
+        records = main.values_of(row_name)
+        if row is None or not records:
+            failures.append(f"{name}: row {row_name} has no values in {main.folder}")
+            text.extend([f"``{name}`` is not drawn from {main.label}: row {row_name} has no values.", ""])
+            return
         where = worst_where(records, row)
-        corner = corners[corner_of(where, corners)]
-        attempt("settling.png",
-                lambda out: curves.settling_figure(main.folder / "spec" / "step" / folder_name(where), corner["vdd"], out,
-                                                   f"step bench at {where}"),
-                f"Settling of the held differential output after a 1.6 V step at {where}, the worst corner of row "
-                f"{SETTLING_ROW}, against its value 390 ns into the hold.")
+        vdd = corners[corner_of(where, corners)]["vdd"]
+        folder = main.folder / "spec" / bench / folder_name(where)
+        attempt(name, lambda out: draw(folder, vdd, out, f"{bench} bench at {where}"), caption(where))
+
+    # SETTLING AT THE WORST CORNER
+    at_worst_corner("settling.png", SETTLING_ROW, "step", curves.settling_figure,
+                    lambda where: f"Settling of the held differential output after a 1.6 V step at {where}, the worst "
+                                  f"corner of row {SETTLING_ROW}, against its value 390 ns into the hold.")
 
     # SUPPLY TONE AT THE WORST CORNER
-    row = next((row for row in rows if row["name"] == RIPPLE_ROW), None)
-    records = main.values_of(RIPPLE_ROW)
-    if row is None or not records:
-        failures.append(f"ripple.png: row {RIPPLE_ROW} has no values in {main.folder}")
-        text.extend([f"``ripple.png`` is not drawn from {main.label}: row {RIPPLE_ROW} has no values.", ""])
-    else:
-        where = worst_where(records, row)
-        corner = corners[corner_of(where, corners)]
-        attempt("ripple.png",
-                lambda out: curves.ripple_figure(main.folder / "spec" / "ripple" / folder_name(where), corner["vdd"],
-                                                 RIPPLE_HZ, out, f"ripple bench at {where}"),
-                f"Spectrum of 64 held samples read where the window opens, with 40 mVpp at 781.25 kHz on vdd, at "
-                f"{where}, the worst corner of row {RIPPLE_ROW}.")
+    at_worst_corner("ripple.png", RIPPLE_ROW, "ripple",
+                    lambda folder, vdd, out, label: curves.ripple_figure(folder, vdd, RIPPLE_HZ, out, label),
+                    lambda where: f"Spectrum of 64 held samples read where the window opens, with 40 mVpp at 781.25 kHz "
+                                  f"on vdd, at {where}, the worst corner of row {RIPPLE_ROW}.")
 
     # TRIM OF ONE SAMPLE
     attempt("trim.png",
