@@ -46,6 +46,7 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * ANALYSIS
 * Steps of at most 10 ps read every edge within 1 ps of a 5 ps run at tt, in
 * 0.6 of its time.
+.options klu
 .tran 5p 380n 0 10p
 .save v(vdd) v(clk) v(xdut.p1) v(xdut.p1b) v(xdut.p1a) v(xdut.p1ab) v(xdut.p2) v(xdut.p2b) i(vsupply)
 .save v(inp) v(inn) v(xdut.xinp.gate) v(xdut.xinn.gate)

@@ -42,8 +42,9 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * first 15 can be compared with the same input phase 64 samples later.
 .ic v(outp)=1.65 v(outn)=1.65 v(xdut.xcore.cmc)=0
 * The default reltol leaves a numerical floor near -84 dBc at odd bins. The
-* tighter tolerance sets the step, so the step limit can be 1 ns.
-.options reltol=1e-4
+* tighter tolerance sets the step, so the step limit can be 1 ns. KLU solves
+* this netlist faster than the default Sparse solver.
+.options reltol=1e-4 klu
 .tran 100p 8.02u 0 1n
 
 .control

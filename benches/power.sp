@@ -45,6 +45,7 @@ xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ANALYSIS
+.options klu
 .tran 100p 2.02u 0 1n
 
 .control

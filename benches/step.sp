@@ -51,6 +51,7 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * The error at ss_cold reads 0.059, 0.097 and 0.090 mV with steps of at most
 * 0.1, 0.3 and 1 ns, so the floor of the default tolerance is near 0.04 mV and
 * the 1 ns limit costs nothing against 0.8 mV.
+.options klu
 .tran 100p 1.67u 0 1n
 
 .control

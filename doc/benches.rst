@@ -183,6 +183,16 @@ The step bench wrote no waveform file until the datasheet's settling curve neede
 one. With ``step.txt`` added, ``signoff sim`` of the step bench at tt printed the
 same error_mv, step_v and final_v as before (0, 1.59859 V and -0.799305 V).
 
+The transient decks of the whole macro (fft, ripple, step, power, clocks, and the
+decks of the trim and model benches) solve with KLU in place of ngspice's default
+Sparse solver. ``signoff sim`` of four of them at tt on 2026-12-26, once with each
+solver, took 18 to 25 % less CPU with KLU: fft 429 s against 521 s, clocks 190 s
+against 251 s, step 45 s against 60 s and power 56 s against 72 s. The step,
+power and clocks figures were the same to every printed digit, and the fft bench
+read SFDR 95.22 dB against 95.37 dB and SNDR 94.62 dB against 94.57 dB, inside
+its numerical floor. The noise bench keeps Sparse, which ``.noise`` needs, and
+the small-signal decks keep the default.
+
 The fft, step, power, clocks, ota, residue and trim benches and the loop bench's
 hold loop place ``core``, which signoff/tubahold.toml takes from the extraction of
 the drawn core. The noise bench, the loop bench's CMFB loop and the model bench

@@ -80,7 +80,7 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ANALYSIS
 * Same tolerance as the fft bench, whose spectrum the model is held against.
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .tran 100p {stop} 0 1n
 
 .control

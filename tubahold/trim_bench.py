@@ -53,6 +53,7 @@ xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .save v(outp) v(outn) v(clk) i(vpin)
 * Reads with steps of at most 1 ns agree within 0.016 mV with 0.1 ns steps at tt.
+.options klu
 .tran 100p {stop} 0 1n
 .end
 """
