@@ -12,7 +12,7 @@ corner_ss := ss_cold
 corner_ff := ff_hot
 at_temp := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: setup tables ripple size-check fft trim step noise loop residue power startup clocks switch ota model test gds layout picture crossings signoff check datasheet
+.PHONY: setup tables ripple size-check fft trim step noise loop residue power powerup startup clocks switch ota model test gds layout picture crossings signoff check datasheet
 
 # Every target that runs Python needs the environment, so a fresh clone needs no
 # separate set-up step.
@@ -33,7 +33,7 @@ size-check: tables
 
 # signoff sim prints a bench's figures. A post-processing step's spur tables stay
 # in post.log in the run's own folder, build/sim/BENCH/spec/BENCH/CORNER.
-fft ripple step noise loop residue power startup clocks switch ota: gds
+fft ripple step noise loop residue power powerup startup clocks switch ota: gds
 	rm -rf build/sim/$@
 	signoff sim $(CONFIG) $@ --corner $(corner_$(CORNER)) --samples 0 $(at_temp) --out build/sim/$@
 	@for log in build/sim/$@/spec/$@/*/post.log; do ! [ -f $$log ] || sed -n '/^spurs /,$$p' $$log; done

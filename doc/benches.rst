@@ -38,6 +38,17 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        names the tone's own bin and its sidebands on the signal (bins 26 and 28)
      - as fft, and ripple_bin_dbc, ripple_sideband_dbc
      - not timed at tt
+   * - powerup
+     - whole macro from 0 V at every node (``uic``): vdd, vcm and trim4 ramp up
+       in 1 us, both inputs sit at vcm through 50 ohm, and clk starts 50 ns after
+       the ramp with 500 ps edges, the slowest that the ports table allows; 80
+       clock cycles. ``benches/powerup.py`` reads the output common mode 0.2 ns
+       before each clk rise and times it from the first clk edge until it stays
+       within 1 mV of the mean of its last four reads, and times the trim DAC's
+       reference to 90 % of vcm from the end of the ramp
+     - cm_settle_us, cm_final_v, cm_first_error_mv (the first read against the
+       final value), reference_up_us
+     - 175 s alone
    * - step
      - whole macro, input toggling between plus and minus full scale in mid-hold,
        thirteen clock cycles, then a 400 ns last hold; it writes the differential

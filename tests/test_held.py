@@ -203,3 +203,52 @@ def test_record_that_ends_inside_the_last_window_fails(tmp_path):
 def test_fft_run_without_its_file_fails(tmp_path):
     with pytest.raises(held.WaveformError):
         held.fft_run(tmp_path, VDD)
+
+
+def power_up_common_mode(count=80):
+    """A common mode that decays from 0.75 V towards 0.85 V by a factor of 2 each read."""
+    return 0.85 - 0.1 * 0.5 ** np.arange(count)
+
+
+def test_settling_to_the_final_value_is_timed_from_the_first_edge():
+    ends = np.arange(80) * PERIOD + 150e-9
+    # 0.1 V halves to under 1 mV after seven reads, so the eighth read is the first that stays inside.
+    assert held.settle_to_final(ends, power_up_common_mode(), 50e-9) == pytest.approx(ends[7] - 50e-9)
+
+
+def test_a_late_excursion_restarts_the_settling():
+    ends = np.arange(80) * PERIOD
+    common_mode = power_up_common_mode()
+    common_mode[30] += 2e-3
+    assert held.settle_to_final(ends, common_mode, 0.0) == pytest.approx(ends[31])
+
+
+@pytest.mark.parametrize("tail_index", [-1, -3])
+def test_common_mode_that_moves_among_the_last_reads_never_settles(tail_index):
+    ends = np.arange(80) * PERIOD
+    common_mode = np.full(80, 0.85)
+    common_mode[tail_index] += 5e-3
+    assert held.settle_to_final(ends, common_mode, 0.0) == math.inf
+
+
+def test_too_few_reads_for_a_final_value_fail():
+    with pytest.raises(held.WaveformError, match="no more than"):
+        held.settle_to_final(np.arange(4) * PERIOD, np.full(4, 0.85), 0.0)
+
+
+def test_last_rise_skips_an_early_crossing():
+    time = np.arange(0, 10e-6, 1e-9)
+    values = np.where(time < 1e-6, 0.9 * time / 1e-6, np.minimum(0.9, 0.1 + 0.8 * (time - 1e-6) / 4e-6))
+    # Up to 0.9 V by 1 us, down to 0.1 V, then back to 0.9 V by 5 us: 0.8 V is last crossed at 4.5 us.
+    assert held.last_rise(time, values, 0.8) == pytest.approx(4.5e-6, abs=2e-9)
+
+
+def test_a_record_always_above_rises_at_its_start():
+    time = np.linspace(1e-6, 2e-6, 11)
+    assert held.last_rise(time, np.full(11, 0.85), 0.8) == pytest.approx(1e-6)
+
+
+def test_a_record_that_ends_below_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(held.WaveformError, match="ends below"):
+        held.last_rise(time, np.linspace(0.9, 0.5, 11), 0.8)

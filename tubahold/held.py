@@ -80,6 +80,31 @@ def settle_time(ends, common_mode, first_edge, period, tolerance=1e-3):
     return ends[index] - first_edge
 
 
+def settle_to_final(ends, values, first_edge, tolerance=1e-3, tail=4):
+    """Time from first_edge to the read after which values stay within tolerance of their final value, the mean
+    of the last tail reads. A record that is still outside the tolerance among its last tail reads never settles."""
+    if len(values) <= tail:
+        raise WaveformError(f"{len(values)} reads hold no more than the {tail} that set the final value")
+    final = np.mean(values[-tail:])
+    outside = np.flatnonzero(np.abs(values - final) > tolerance)
+    if outside.size and outside[-1] >= len(values) - tail:
+        return math.inf
+    index = 0 if not outside.size else outside[-1] + 1
+    return ends[index] - first_edge
+
+
+def last_rise(time, values, threshold):
+    """The time from which values stay at or above threshold to the end of the record, by linear interpolation."""
+    below = np.flatnonzero(values < threshold)
+    if not below.size:
+        return time[0]
+    index = below[-1]
+    if index == values.size - 1:
+        raise WaveformError(f"the record ends below {threshold:.4g}")
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def valid_time(time, values, edges, tolerance=BAND):
     """Least time, over the given clock edges, from the edge until values leave their held level by tolerance.
 
