@@ -35,6 +35,16 @@ xcomp drive vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24 ; about 1.2 pF, overshoot u
 xbiasp bias vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 0.64 uA at tt, 0.46 uA at ss, -40 C
 xbiasn bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* START-UP
+* xcomp carries drive up with the supply ramp, so the pass devices start off, and
+* the amplifier's tail alone needs microseconds to pull drive down. While ref is
+* low, xkick pulls drive down. Once ref is up, xsense holds kick near 0 V and the
+* branch draws only the pull-up current, about 0.3 uA at tt.
+xkickup1 kickm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak pull-up, as in the bias cell's start-up
+xkickup2 kick vss kickm vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsense kick ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small gate, so the loop's pole at ref hardly moves; low threshold holds kick under 10 mV once ref is up, over the corners and crossings
+xkick drive kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; ref at 90 % of vcm by 0.12 us after a 1 us supply ramp at the four corners
+
 * MIRROR
 xcopy1 unit drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same as xpass, beside it
 xcopy2 unit drive vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

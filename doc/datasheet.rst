@@ -765,8 +765,11 @@ bench). The step falls by about 5 % from 1.71 to 1.89 V. The code is set once at
 The tester trims each part at 1.80 V and 27 C, with the clock running at 10 MHz:
 
 1. Short inp and inn to vcm, through 50 ohm per side.
-2. Wait at least 1 us after power-up for the CMFB to settle. The trim bench starts
-   from the operating point and waits 5 clock cycles.
+2. Start clk with vdd up, and wait at least 1 us after its first edge before the
+   first read. After a power-up from 0 V the output common mode settles 0.3 to
+   0.7 us after the first clk edge over the four corners (row
+   ``powerup_cm_settling``), and the trim DAC's reference is up before that. The
+   trim bench starts from the operating point and waits 5 clock cycles.
 3. Set a code early in p1 and read the held differential output at the end of the
    second hold after it, where the next stage's window opens. The first read, at
    code 16, is the offset before trim.

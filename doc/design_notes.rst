@@ -319,7 +319,16 @@ was resized.
 
 Its compensation was first a MOS capacitor, whose channel was barely on at ss and
 -40 C (Vsg 1.26 V against a 1.17 V threshold), and the reference overshot 11.6 % at
-ss, -40 C, 1.89 V. It is now a 1.2 pF MIM, and the overshoot stays under 3.1 %.
+ss, -40 C, 1.89 V. It is now a 1.2 pF MIM, and the overshoot after a 10 mV step on
+vcm stays under 3.2 % at the four corners and the four crossings (a deck of the DAC
+alone in ngspice, 2026-12-26, with the start-up branch below).
+
+That MIM runs from drive to vdd, so it carries drive up with the supply ramp and
+the pass and copy devices start off. The amplifier's 0.5 uA tail alone pulled drive
+down microseconds later, and until then the DAC drew nothing from the folding nodes,
+so the output common mode sat about 4 mV off and a part held without its offset
+correction. A start-up branch like the bias cell's now pulls drive down while ref is
+low and lets go once ref is up. Row powerup_cm_settling holds the result.
 
 The first vcm pin reading on the trim bench was 13 uA. The bench's vcm source also
 fed the tester's 50 ohm input shorts, through which the bootstrapped switches draw

@@ -701,3 +701,24 @@ datasheet's results.
   extracted core gives the transistor figures. The model's sidebands lie 4 to 7 dB
   above the transistors' at the four corners (that run), so the model is
   pessimistic there.
+
+Findings from use
+-----------------
+
+Cases met with the macro in use, each with the run or reading that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and state now
+   * - K1
+     - Trim DAC reference up 1.6 to 4.7 us after the supply ramp, so the common
+       mode settled 1.7 to 4.6 us after the first clk edge.
+     - misses a row
+     - start-up branch pulls drive down
+     - row powerup_cm_settling, met

@@ -197,8 +197,8 @@ extracted core at three corners), and `make picture` redraws doc/core_layout.png
 `make trim SEED=3` runs the tester procedure at tt and 27 C on the mismatch draws of
 seed 3 (signoff draws at least two samples, numbered 30001 and 30002 for seed 3) and
 prints the code with the offset before and after trim for each. `make step`,
-`make loop`, `make residue`, `make noise`, `make ota`, `make clocks`, `make switch` and
-`make startup` run the other benches at tt. `make crossings` runs each block's bench
+`make powerup`, `make loop`, `make residue`, `make noise`, `make ota`, `make clocks`,
+`make switch` and `make startup` run the other benches at tt. `make crossings` runs each block's bench
 at the two crossings that no CI configuration holds (signoff/outside/crossings.toml).
 
 `make model` runs the model bench at the four corners, each into build/model/CORNER.
