@@ -27,8 +27,9 @@ Features
   mode to vcm.
 - 5-bit offset trim in offset binary, with a step that follows the OTA's 1/gm1 over
   temperature and changes by about 5 % over the supply range.
-- A sampling edge that moves at most 0.5 ps per mV of supply at every corner, so
-  a 40 mVpp supply tone from a SerDes beside the macro leaves SFDR above 85 dB.
+- With 200 ps clk edges, a sampling edge that moves at most 0.5 ps per mV of
+  supply at every corner, so a 40 mVpp supply tone from a SerDes beside the macro
+  leaves SFDR above 85 dB.
 - Constant-gm bias with start-up, and a transistor clock generator with at least
   500 ps of non-overlap. There is no synthesised logic.
 - The core (OTA, CMFB and the common-centroid sampling-capacitor pair) is drawn. The
@@ -98,7 +99,10 @@ Ports
        with vdd and a slow edge turns that into sampling-time movement: at ss_cold
        the sampling edge moved 0.31, 0.44 and 0.72 ps per mV of vdd with 200 ps,
        500 ps and 1 ns edges (clocks bench and two copies of its deck with the
-       slower edges, 2026-12-26, commit a790556).
+       slower edges, 2026-12-26, commit a790556). clk must run continuously
+       while vdd is up. After clk has stayed low long enough for the outputs to
+       drift to a rail, the first sample puts more than VDD across an input
+       switch at ss and 85 C.
    * - trim4 to trim0
      - input
      - offset trim code as static CMOS levels from the host's fuse register,
@@ -794,11 +798,14 @@ Supply noise
 
 The macro shares its supply with a SerDes, whose switching puts tones and noise on
 vdd. The falling edge of p1a, which sets the sampling instant, leaves clk through
-the input buffer, one NOR and the p1a drivers only, so a change of vdd moves the
-instant by at most 0.33 ps per mV (row ``sampling_edge_supply``, the clocks bench's
-20 mV step). A supply tone then shows as timing sidebands on either side of the
-signal, and the ripple bench reads them with 40 mVpp at 781.25 kHz on vdd, centred
-so that vdd stays inside 1.71 to 1.89 V.
+the input buffer, one NOR and the p1a drivers only, so with 200 ps clk edges a
+change of vdd moves the instant by at most 0.33 ps per mV (row
+``sampling_edge_supply``, the clocks bench's 20 mV step). A supply tone then shows
+as timing sidebands on either side of the signal. The ripple bench reads them with
+40 mVpp at 781.25 kHz on vdd, centred so that vdd stays inside 1.71 to 1.89 V, and
+with 200 ps clk edges, as in the table below. With the allowed 500 ps edges the
+sampling edge moves more (the figure in the ports table), and a 40 mVpp tone then
+leaves SFDR below 85 dB at tt.
 
 .. list-table::
    :header-rows: 1

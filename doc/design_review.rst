@@ -722,3 +722,9 @@ Cases met with the macro in use, each with the run or reading that covers it.
      - misses a row
      - start-up branch pulls drive down
      - row powerup_cm_settling, met
+   * - K2
+     - Supply-noise figures held only for 200 ps clk edges, and the first sample
+       after clk stopped puts 1.24 VDD across an input switch at ss, 85 C.
+     - misleads
+     - datasheet names the edges, requires a running clk
+     - reading

@@ -45,7 +45,7 @@ The negative side mirrors the positive one, with csn's top plate on the OTA's in
 | inp, inn | input | differential input, 1.6 Vppd full scale, common mode vcm within 100 mV |
 | outp, outn | output | held output, common mode vcm, 1 pF next-stage load per side |
 | vcm | input | common-mode reference, 0.85 V, 10 pF decoupling on the host side; it drives one gate and draws no DC current (0.03 uA mean of switching charge on the power bench at tt) |
-| clk | input | 10 MHz CMOS clock; high samples, low holds; edges of at most 500 ps rail to rail, because a slower edge moves the sampling instant with vdd (0.44 ps/mV at ss_cold with 500 ps edges, 0.72 with 1 ns) |
+| clk | input | 10 MHz CMOS clock; high samples, low holds; edges of at most 500 ps rail to rail, because a slower edge moves the sampling instant with vdd (0.44 ps/mV at ss_cold with 500 ps edges, 0.72 with 1 ns). clk must run continuously while vdd is up. After clk has stayed low long enough for the outputs to drift to a rail, the first sample puts more than VDD across an input switch at ss and 85 C. |
 | trim4 to trim0 | input | static offset trim code, offset binary (16 is the middle); a higher code raises outp - outn by 0.53 to 0.61 mV a code at tt and 1.80 V over eight mismatch samples, for a range near -8.5 to +8 mV at the smallest step |
 
 The next stage samples the held output on clk rising. The held output stays within
