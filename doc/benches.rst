@@ -31,7 +31,7 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        stays within 0.1 mV of its value after clk rises
      - sndr_db, sfdr_db, both records' figures, cm_settle_us, hold_valid_ns,
        both spur tables
-     - 525 s
+     - 429 s alone
    * - ripple
      - the fft bench's run with a 40 mVpp tone at 781.25 kHz (bin 5) on vdd, centred
        so that vdd stays inside 1.71 to 1.89 V; ``benches/fft.py --ripple-hz``
@@ -55,11 +55,11 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        output and clk to ``step.txt`` in its run folder for the datasheet's
        settling curve
      - error_mv (45 ns into the last hold against its value at 390 ns)
-     - 48 s
+     - 45 s alone
    * - power
      - whole macro with the bin-31 input, average over 1.02 to 2.02 us
      - power_mw (supply plus the vcm pin, charged by magnitude), vcm_pin_ua
-     - 52 s
+     - 56 s alone
    * - noise
      - ``.noise`` of the hold configuration (flip switches closed) and of the
        sampling configuration (input and top-plate switches closed), each with a
@@ -91,7 +91,7 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        against the transistors' read where the window opens), edge_ps_per_mv,
        ripple_sfdr_db and ripple_sideband_dbc for the ripple bench's tone,
        and every parameter with the block run that set it
-     - 319 s
+     - 483 s alone
    * - residue
      - the loop bench's hold loop with a second copy of the sampling capacitors
        from the top plates to driven nodes, as the input capacitors of the later
@@ -128,7 +128,7 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
      - gap_ps, advance_ps, edge_ps_per_mv (the sampling edge's delay change per mV
        of vdd), p2_delay_ns (clk rising at the pin to p2 falling), each gap
        (gap_input_p2_ps and gap_p2_input_ps at the boosted gates) and skew
-     - 132 s
+     - 190 s alone
    * - switch
      - bootstrapped switch with its sampling capacitor and a full-scale input; flip
        switch and output short at vcm
@@ -144,9 +144,16 @@ edges through 100 ohm, and the trim pins through 1 kohm. Each output carries a
        temperature and supply
      - offset_before_mv, offset_after_mv, offset_supply_mv, code, step_mv,
        vcm_pin_ua, trim_in_range
-     - 111 s
+     - 86 s alone a sample
 
-Times are wall seconds of each run at tt inside the ``.ci/run`` of commit 70828ef,
+A time marked alone is the user CPU time of ``signoff sim`` of that bench at tt,
+beside at most seven other runs on eight cores, on 2026-12-26 with KLU and the
+power-up branch of the trim DAC, including signoff's extraction of the core (the
+trim bench over two mismatch samples, halved). That machine ran the fft bench at
+ss_hot_rlow on commit 7e648c2 in 644 s of CPU alone, where the same run had taken
+6.5 minutes alone earlier that day, on the machine of the 4fa6dbd run below, so it
+was about 1.65 times slower. The other
+times are wall seconds of each run at tt inside the ``.ci/run`` of commit 70828ef,
 with the three configurations side by side, eight to eleven runs sharing eight
 cores and one ngspice thread each (noise at 85 C, trim on its first mismatch sample
 at 27 C). A run's time moves with the load: the fft bench's first mismatch sample at
@@ -162,6 +169,15 @@ model bench at tt (6.6 minutes), the fft bench's second mismatch sample at tt (5
 and the ripple bench at ss_cold (5.0), each inside a third of its 30-minute limit
 with every core busy. The trim bench's forty runs took 39.6 CPU minutes together,
 with the reads at both supply ends at tt, ss_cold and ff_hot.
+
+The ``.ci/run`` of d9e80dd, on a clean clone with an empty HOME, took 55 minutes
+(312 CPU minutes) on the slower machine named above: setup and tests 1.2 minutes,
+then tubahold 53 on seven cores (its rows 36, its two planted faults 17), with
+crossings (22 minutes) and then core (7 minutes) on the eighth. At the speed of
+the 4fa6dbd run's machine that is near 190 CPU minutes, by the one fft run that
+compared the two machines. The four power-up runs add about 12 CPU minutes (175 s
+each alone), and KLU took 18 to 25 % off each of the four benches timed with both
+solvers.
 
 The model bench's clocks run came after that run. ``signoff sim`` of the model bench
 at tt on 2026-12-26 (commit 154bd33) took 535 s on a shared machine, of which the

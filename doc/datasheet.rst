@@ -200,25 +200,25 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - state
    * - ``function_typical``
      - >= 50
-     - 94.57
-     - 94.57
-     - 94.57
+     - 94.82
+     - 94.82
+     - 94.82
      - dB
      - extracted core
      - met
    * - ``function``
      - >= 50
-     - 84.62
-     - 94.57
-     - 94.57
+     - 84.73
+     - 94.82
+     - 94.82
      - dB
      - extracted core
      - met
    * - ``sfdr``
      - >= 64
-     - 84.85
-     - 95.37
-     - 95.37
+     - 84.98
+     - 95.4
+     - 95.4
      - dB
      - extracted core
      - met
@@ -248,17 +248,17 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``offset_trimmed``
      - <= 1
-     - 0.029
-     - 0.2704
-     - 0.2704
+     - 0.025
+     - 0.2693
+     - 0.2693
      - mV
      - extracted core
      - met
    * - ``offset_untrimmed`` (stretch)
      - reported
-     - 0.1593
-     - 3.097
-     - 3.153
+     - 0.1279
+     - 3.167
+     - 3.22
      - mV
      - extracted core
      - stretch
@@ -280,9 +280,9 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``power``
      - <= 4.5
-     - 2.289
-     - 2.289
-     - 2.289
+     - 2.29
+     - 2.29
+     - 2.29
      - mW
      - extracted core
      - met
@@ -296,9 +296,9 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``model_agreement``
      - <= 3
-     - 0.047
-     - 0.135
-     - 0.186
+     - 0.082
+     - 0.096
+     - 0.329
      - dB
      - model
      - met
@@ -328,17 +328,17 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``sfdr_typical_stretch`` (stretch)
      - >= 70
-     - 95.37
-     - 95.37
-     - 95.37
+     - 95.4
+     - 95.4
+     - 95.4
      - dB
      - extracted core
      - stretch
    * - ``offset_over_temperature_stretch`` (stretch)
      - <= 2
-     - 0.0039
-     - 0.385
-     - 0.385
+     - 0.0136
+     - 0.3839
+     - 0.3839
      - mV
      - extracted core
      - stretch
@@ -353,8 +353,8 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
    * - ``hold_valid``
      - >= 1
      - 1.85
-     - 2.169
-     - 2.736
+     - 2.17
+     - 2.737
      - ns
      - extracted core
      - met
@@ -368,9 +368,9 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``sfdr_mismatch``
      - >= 64
-     - 94.31
-     - 94.31
-     - 96.13
+     - 94.69
+     - 94.69
+     - 95.83
      - dB
      - extracted core
      - met
@@ -384,9 +384,9 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``ripple_sfdr``
      - >= 64
-     - 85.11
-     - 95.05
-     - 95.05
+     - 85.12
+     - 95.83
+     - 95.83
      - dB
      - extracted core
      - met
@@ -408,9 +408,9 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - met
    * - ``offset_supply``
      - <= 1
-     - 0.0416
-     - 0.3106
-     - 0.3126
+     - 0.0503
+     - 0.323
+     - 0.323
      - mV
      - extracted core
      - met
@@ -442,8 +442,16 @@ Rows of ``signoff/tubahold.toml`` at tt, ss_cold, ss_hot, ff_hot:
      - <= 0.8
      - 0.0061
      - 0.0061
-     - 0.1794
+     - 0.1795
      - mV
+     - extracted core
+     - met
+   * - ``powerup_cm_settling``
+     - <= 1
+     - 0.2998
+     - 0.3998
+     - 0.6998
+     - us
      - extracted core
      - met
 
@@ -463,17 +471,17 @@ Rows of ``signoff/crossings.toml`` at ss_hot_rlow, ff_cold:
      - state
    * - ``function_crossing``
      - >= 50
-     - 82.67
+     - 82.65
      -
-     - 99.55
+     - 99.27
      - dB
      - extracted core
      - met
    * - ``sfdr_crossing``
      - >= 64
-     - 83.01
+     - 82.98
      -
-     - 100.9
+     - 100.5
      - dB
      - extracted core
      - met
@@ -567,9 +575,9 @@ Rows of ``signoff/core.toml`` at tt, ss_cold, ff_hot:
 
 The tables come from:
 
-- the tubahold run on commit 4fa6dbd, report of 2026-12-26 04:20 UTC
-- the crossings run on commit 4fa6dbd, report of 2026-12-26 04:01 UTC
-- the core run on commit 4fa6dbd, report of 2026-12-26 04:05 UTC
+- the tubahold run on commit d9e80dd, report of 2026-12-26 18:52 UTC
+- the crossings run on commit d9e80dd, report of 2026-12-26 18:21 UTC
+- the core run on commit d9e80dd, report of 2026-12-26 18:28 UTC
 
 Each row is judged as its configuration states:
 
@@ -666,6 +674,9 @@ Each row is judged as its configuration states:
 ``residue_settling``
    same loop, differential output 45 ns after the 1.5-bit stage's worst residue step (0.8 V differential from the reset output), against its value 400 ns after the step
 
+``powerup_cm_settling``
+   whole macro from 0 V at every node, vdd and vcm ramped in 1 us, inputs at vcm, code 16, clk with 500 ps edges from 50 ns after the ramp; from the first clk edge until the output common mode, read 0.2 ns before each clk rise for 8 us, stays within 1 mV of the mean of its last four reads
+
 ``function_crossing``
    whole circuit, 64 held samples, 1.6 Vppd on bin 31
 
@@ -715,23 +726,23 @@ them.
 
 .. figure:: spectrum_tt.png
 
-   Spectra at tt. Above, 64 held samples of the transistor circuit read where the window opens, with the model's 64 points without noise. Below, the model's 4096 points on bin 2003 with noise. From the tubahold run on commit 4fa6dbd, report of 2026-12-26 04:20 UTC.
+   Spectra at tt. Above, 64 held samples of the transistor circuit read where the window opens, with the model's 64 points without noise. Below, the model's 4096 points on bin 2003 with noise. From the tubahold run on commit d9e80dd, report of 2026-12-26 18:52 UTC.
 
 .. figure:: settling.png
 
-   Settling of the held differential output after a 1.6 V step at ss_cold, the worst corner of row settling, against its value 390 ns into the hold. From the tubahold run on commit 4fa6dbd, report of 2026-12-26 04:20 UTC.
+   Settling of the held differential output after a 1.6 V step at ss_cold, the worst corner of row settling, against its value 390 ns into the hold. From the tubahold run on commit d9e80dd, report of 2026-12-26 18:52 UTC.
 
 .. figure:: ripple.png
 
-   Spectrum of 64 held samples read where the window opens, with 40 mVpp at 781.25 kHz on vdd, at ff_hot, the worst corner of row ripple_sfdr. From the tubahold run on commit 4fa6dbd, report of 2026-12-26 04:20 UTC.
+   Spectrum of 64 held samples read where the window opens, with 40 mVpp at 781.25 kHz on vdd, at ff_hot, the worst corner of row ripple_sfdr. From the tubahold run on commit d9e80dd, report of 2026-12-26 18:52 UTC.
 
 .. figure:: trim.png
 
-   Held offset against trim code at 1.80 V in the trim bench at tt temp=27 sample 1, the line through the chosen code at the step the bench measured. From the tubahold run on commit 4fa6dbd, report of 2026-12-26 04:20 UTC.
+   Held offset against trim code at 1.80 V in the trim bench at tt temp=27 sample 1, the line through the chosen code at the step the bench measured. From the tubahold run on commit d9e80dd, report of 2026-12-26 18:52 UTC.
 
 .. figure:: core_layout.png
 
-   The drawn core (OTA, CMFB and sampling capacitors), from the GDS that the runs judged. From the tubahold run on commit 4fa6dbd, report of 2026-12-26 04:20 UTC.
+   The drawn core (OTA, CMFB and sampling capacitors), from the GDS that the runs judged. From the tubahold run on commit d9e80dd, report of 2026-12-26 18:52 UTC.
 
 .. generated curves end
 
@@ -739,7 +750,7 @@ Offset trim
 -----------
 
 The trim pins take a 5-bit code in offset binary. Raising the code by one raises
-outp minus outn by one step of the trim DAC, 0.53 to 0.62 mV at 1.80 V and 27 C
+outp minus outn by one step of the trim DAC, 0.52 to 0.61 mV at 1.80 V and 27 C
 over the three process corners and eight mismatch samples (``step_mv`` on the trim
 bench). The step falls by about 5 % from 1.71 to 1.89 V. The code is set once at the tester and then held by the host.
 
@@ -772,8 +783,9 @@ The tester trims each part at 1.80 V and 27 C, with the clock running at 10 MHz:
 2. Start clk with vdd up, and wait at least 1 us after its first edge before the
    first read. After a power-up from 0 V the output common mode settles 0.3 to
    0.7 us after the first clk edge over the four corners (row
-   ``powerup_cm_settling``), and the trim DAC's reference is up before that. The
-   trim bench starts from the operating point and waits 5 clock cycles.
+   ``powerup_cm_settling`` in the results above), and the trim DAC's reference
+   is up before that. The trim bench starts from the operating point and waits
+   5 clock cycles.
 3. Set a code early in p1 and read the held differential output at the end of the
    second hold after it, where the next stage's window opens. The first read, at
    code 16, is the offset before trim.
@@ -818,27 +830,27 @@ leaves SFDR below 85 dB at tt.
      - model's sidebands (dBc)
    * - tt
      - 0.195
-     - 95.1
-     - -96.1
-     - -115.5
+     - 95.8
+     - -96.8
+     - -123.6
      - -91.4
    * - ss_cold
      - 0.31
-     - 86.4
-     - -97.2
-     - -115.3
+     - 86.5
+     - -97.1
+     - -123.3
      - -89.8
    * - ss_hot
      - 0.33
-     - 88.5
-     - -95.8
-     - -110.9
+     - 88.4
+     - -95.5
+     - -110.6
      - -90.1
    * - ff_hot
      - 0.14
      - 85.1
      - -96.5
-     - -114.9
+     - -125.1
      - -92.8
 
 The sidebands are the worse of the two reads, on the extracted core. The model

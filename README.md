@@ -44,9 +44,9 @@ The negative side mirrors the positive one, with csn's top plate on the OTA's in
 | vdd, vss | supply | 1.71 to 1.89 V |
 | inp, inn | input | differential input, 1.6 Vppd full scale, common mode vcm within 100 mV |
 | outp, outn | output | held output, common mode vcm, 1 pF next-stage load per side |
-| vcm | input | common-mode reference, 0.85 V, 10 pF decoupling on the host side; it drives one gate and draws no DC current (0.03 uA mean of switching charge on the power bench at tt) |
+| vcm | input | common-mode reference, 0.85 V, 10 pF decoupling on the host side; it drives one gate and draws no DC current (a mean of -0.014 uA of switching charge on the power bench at tt) |
 | clk | input | 10 MHz CMOS clock; high samples, low holds; edges of at most 500 ps rail to rail, because a slower edge moves the sampling instant with vdd (0.44 ps/mV at ss_cold with 500 ps edges, 0.72 with 1 ns). clk must run continuously while vdd is up. After clk has stayed low long enough for the outputs to drift to a rail, the first sample puts more than VDD across an input switch at ss and 85 C. |
-| trim4 to trim0 | input | static offset trim code, offset binary (16 is the middle); a higher code raises outp - outn by 0.53 to 0.61 mV a code at tt and 1.80 V over eight mismatch samples, for a range near -8.5 to +8 mV at the smallest step |
+| trim4 to trim0 | input | static offset trim code, offset binary (16 is the middle); a higher code raises outp - outn by 0.52 to 0.60 mV a code at tt and 1.80 V over eight mismatch samples, for a range near -8.4 to +7.8 mV at the smallest step |
 
 The next stage samples the held output on clk rising. The held output stays within
 0.1 mV of its value from 0.2 ns before clk rises at the pins until at least 1 ns
@@ -58,7 +58,7 @@ closes, and reports the worse.
 
 ## Results
 
-The tables come from `.ci/run` on a clean clone of commit 4fa6dbd, which ran
+The tables come from `.ci/run` on a clean clone of commit d9e80dd, which ran
 `signoff run` on the three configurations; `python -m tubahold.datasheet --markdown`
 wrote them from each run's `spec/values.csv`. The datasheet gives the same runs as
 minimum, typical and maximum, written by `make datasheet`. Each cell is the worst
@@ -67,8 +67,8 @@ in. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, R and C high), ss_hot
 (1.71 V, 85 C, R and C high), ff_hot (1.89 V, 85 C, R and C low). Noise runs at 85 C
 at every corner, and the trim rows at 27 C over eight mismatch samples.
 
-The fft, ripple, step, power, clocks, ota, residue and trim rows and phase_margin_hold come
-from the extracted core with the other blocks as schematics and estimated wire loads
+The fft, ripple, powerup, step, power, clocks, ota, residue and trim rows and
+phase_margin_hold come from the extracted core with the other blocks as schematics and estimated wire loads
 between the cells. The noise rows and phase_margin_cmfb place the core's cells from
 the schematic, and startup, switch_stress and flip_switch_ron do not include the
 core. sndr_model and model_agreement come from the error-and-noise model, fitted to
@@ -88,37 +88,38 @@ on the exact bound.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| function_typical | >= 50 | dB | 94.57 |  |  |  |
-| function | >= 50 | dB | 94.57 | 85.51 | 88.26 | 84.62 |
-| sfdr | >= 64 | dB | 95.37 | 85.92 | 88.58 | 84.85 |
+| function_typical | >= 50 | dB | 94.82 |  |  |  |
+| function | >= 50 | dB | 94.82 | 85.26 | 87.96 | 84.73 |
+| sfdr | >= 64 | dB | 95.4 | 85.62 | 88.27 | 84.98 |
 | cmfb_settling | <= 1 | us | 0.3998 | 0.3998 | 0.2998 | 0.3998 |
 | settling | <= 0.8 | mV | 0.0048 | 0.3184 | 0.0721 | 0.0022 |
 | noise | <= 170 | uV | 133.5 | 125.4 | 125.4 | 144.2 |
-| offset_trimmed | <= 1 | mV | 0.2704 | 0.2115 |  | 0.2465 |
-| offset_untrimmed (stretch) | reported | mV | 3.097 | 3.074 |  | 3.153 |
+| offset_trimmed | <= 1 | mV | 0.2693 | 0.2431 |  | 0.2496 |
+| offset_untrimmed (stretch) | reported | mV | 3.167 | 3.146 |  | 3.22 |
 | phase_margin_hold | >= 55 | deg | 80.39 | 80.43 | 81.09 | 80.33 |
 | phase_margin_cmfb | >= 55 | deg | 79 | 76.25 | 77.62 | 80.32 |
-| power | <= 4.5 | mW | 2.289 |  |  |  |
+| power | <= 4.5 | mW | 2.29 |  |  |  |
 | sndr_model | >= 60 | dB | 72.48 | 72.91 | 72.94 | 71.64 |
-| model_agreement | <= 3 | dB | 0.135 | 0.067 | 0.186 | 0.047 |
+| model_agreement | <= 3 | dB | 0.096 | 0.329 | 0.082 | 0.088 |
 | startup | >= 10 | uA | 20.05 | 12.28 | 18.84 | 32.86 |
 | switch_stress | <= 1 |  | 0.979 | 0.9778 | 0.9845 | 0.9656 |
 | clock_gap | >= 500 | ps | 1020 | 827.4 | 1315 | 848.1 |
-| sfdr_typical_stretch (stretch) | >= 70 | dB | 95.37 |  |  |  |
-| offset_over_temperature_stretch (stretch) | <= 2 | mV | 0.385 |  |  |  |
+| sfdr_typical_stretch (stretch) | >= 70 | dB | 95.4 |  |  |  |
+| offset_over_temperature_stretch (stretch) | <= 2 | mV | 0.3839 |  |  |  |
 | flip_switch_ron | <= 300 | ohm | 66.55 | 155.9 | 135.1 | 50.64 |
-| hold_valid | >= 1 | ns | 2.169 | 2.559 | 2.736 | 1.85 |
+| hold_valid | >= 1 | ns | 2.17 | 2.559 | 2.737 | 1.85 |
 | cmfb_settling_margin | <= 0.7 | us | 0.3998 | 0.3998 | 0.2998 | 0.3998 |
-| sfdr_mismatch | >= 64 | dB | 94.31 |  |  |  |
+| sfdr_mismatch | >= 64 | dB | 94.69 |  |  |  |
 | sampling_edge_supply | <= 0.5 | ps/mV | 0.195 | 0.31 | 0.33 | 0.14 |
-| ripple_sfdr | >= 64 | dB | 95.05 | 86.4 | 88.53 | 85.11 |
+| ripple_sfdr | >= 64 | dB | 95.83 | 86.5 | 88.37 | 85.12 |
 | p1a_advance | >= 150 and <= 300 | ps | 213.2 | 286.3 | 260.6 | 178.5 |
 | gbw | >= 120 | MHz | 202.8 | 157.3 | 174.1 | 265.9 |
-| offset_supply | <= 1 | mV | 0.3106 | 0.3041 |  | 0.3126 |
+| offset_supply | <= 1 | mV | 0.323 | 0.2856 |  | 0.2981 |
 | startup_slow_ramp | >= 10 | uA | 20.05 | 12.45 | 18.84 | 32.86 |
 | noise_margin | <= 150 | uV | 133.5 | 125.4 | 125.4 | 144.2 |
 | residue_phase_margin | >= 55 | deg | 82.17 | 82.15 | 82.76 | 82.12 |
-| residue_settling | <= 0.8 | mV | 0.0061 | 0.1794 | 0.0421 | 0.0075 |
+| residue_settling | <= 0.8 | mV | 0.0061 | 0.1795 | 0.0421 | 0.0075 |
+| powerup_cm_settling | <= 1 | us | 0.3998 | 0.6998 | 0.3998 | 0.2998 |
 
 The crossings of the specification's ranges that are kept as rows, on the extracted
 core but for noise_crossing, which places the core's cells from the schematic
@@ -127,8 +128,8 @@ R and C low; noise runs at 85 C at both):
 
 | row | limit | unit | ss_hot_rlow | ff_cold |
 |---|---|---|---|---|
-| function_crossing | >= 50 | dB | 82.67 | 99.55 |
-| sfdr_crossing | >= 64 | dB | 83.01 | 100.9 |
+| function_crossing | >= 50 | dB | 82.65 | 99.27 |
+| sfdr_crossing | >= 64 | dB | 82.98 | 100.5 |
 | cmfb_settling_crossing | <= 1 | us | 0.3998 | 0.3998 |
 | cmfb_settling_margin_crossing | <= 0.7 | us | 0.3998 | 0.3998 |
 | hold_valid_crossing | >= 1 | ns | 2.514 | 1.683 |
@@ -158,11 +159,11 @@ The held outputs and the 64-point spectrum of the fft bench at tt from the same 
 | schematic simulation | noise bench, the CMFB half of the loop bench and the model bench, which place the core's cells from the schematic |
 | layout of the core | drawn by `layout/core.py` (OTA, CMFB, sampling capacitors), 52,765 um2; the 4 pF hold load per side is a cell of the sample-and-hold's netlist and is not drawn in the core |
 | DRC, LVS of the core | clean in KLayout and Magic, netgen match |
-| extraction, extracted simulation | capacitance extraction of the core; fft, ripple, step, power, clocks, ota, residue, trim and the hold loop run on it at every corner, fft and clocks at two crossings |
+| extraction, extracted simulation | capacitance extraction of the core; fft, ripple, powerup, step, power, clocks, ota, residue, trim and the hold loop run on it at every corner, fft and clocks at two crossings |
 | layout of the other blocks | not drawn (switches, bootstrapped switches, clock generator, bias, trim DAC, hold load) |
 | gm/ID tables and sizer | `make tables`, `python -m tubahold.size`, checked in CI |
 | error-and-noise model | `tubahold/model.py`, fitted at each corner by the model bench to block runs on the schematic; rows sndr_model and model_agreement met |
-| datasheet | `doc/datasheet.rst`, tables and curves written by `make datasheet` from the clean-clone run of 4fa6dbd |
+| datasheet | `doc/datasheet.rst`, tables and curves written by `make datasheet` from the clean-clone run of d9e80dd |
 
 Rows and parts that are not met or not built are listed in `signoff/pending`, each
 with its reason. CI prints that list.
