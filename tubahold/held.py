@@ -64,6 +64,16 @@ def samples_after(time, values, ends, start, count):
     return chosen, np.interp(chosen, time, values)
 
 
+def settled_after(ends, outside, first_edge, unsettled_from):
+    """Time from first_edge to the read after the last one outside its band; never, if that read is unsettled_from
+    or later."""
+    last = np.flatnonzero(outside)
+    if last.size and last[-1] >= unsettled_from:
+        return math.inf
+    index = 0 if not last.size else last[-1] + 1
+    return ends[index] - first_edge
+
+
 def settle_time(ends, common_mode, first_edge, period, tolerance=1e-3):
     """Time from first_edge to the hold end after which the common mode stays within tolerance of its final value.
 
@@ -73,11 +83,7 @@ def settle_time(ends, common_mode, first_edge, period, tolerance=1e-3):
     if compared < 1:
         raise WaveformError(f"{len(common_mode)} hold phases hold no full period of {period} after the first")
     error = np.abs(common_mode[:compared] - common_mode[period:])
-    outside = np.flatnonzero(error > tolerance)
-    if outside.size and outside[-1] == compared - 1:
-        return math.inf
-    index = 0 if not outside.size else outside[-1] + 1
-    return ends[index] - first_edge
+    return settled_after(ends, error > tolerance, first_edge, compared - 1)
 
 
 def settle_to_final(ends, values, first_edge, tolerance=1e-3, tail=4):
@@ -86,11 +92,7 @@ def settle_to_final(ends, values, first_edge, tolerance=1e-3, tail=4):
     if len(values) <= tail:
         raise WaveformError(f"{len(values)} reads hold no more than the {tail} that set the final value")
     final = np.mean(values[-tail:])
-    outside = np.flatnonzero(np.abs(values - final) > tolerance)
-    if outside.size and outside[-1] >= len(values) - tail:
-        return math.inf
-    index = 0 if not outside.size else outside[-1] + 1
-    return ends[index] - first_edge
+    return settled_after(ends, np.abs(values - final) > tolerance, first_edge, len(values) - tail)
 
 
 def last_rise(time, values, threshold):
