@@ -705,7 +705,10 @@ datasheet's results.
 Findings from use
 -----------------
 
-Cases met with the macro in use, each with the run or reading that covers it.
+Cases met with the macro in use, each with the run or reading that covers it. K1's
+figures before the fix come from ``signoff sim`` and a deck of the DAC alone on the
+commit before it, and its state from the clean-clone CI run named under the
+datasheet's results. K2's figures came with the case and were not simulated here.
 
 .. list-table::
    :header-rows: 1
@@ -718,7 +721,7 @@ Cases met with the macro in use, each with the run or reading that covers it.
      - covered by, and state now
    * - K1
      - Trim DAC reference up 1.6 to 4.7 us after the supply ramp, so the common
-       mode settled 1.7 to 4.6 us after the first clk edge.
+       mode settled 2.6 us after the first clk edge at tt.
      - misses a row
      - start-up branch pulls drive down
      - row powerup_cm_settling, met
