@@ -817,7 +817,8 @@ as timing sidebands on either side of the signal. The ripple bench reads them wi
 40 mVpp at 781.25 kHz on vdd, centred so that vdd stays inside 1.71 to 1.89 V, and
 with 200 ps clk edges, as in the table below. With the allowed 500 ps edges the
 sampling edge moves more (the figure in the ports table), and a 40 mVpp tone then
-leaves SFDR below 85 dB at tt.
+leaves SFDR below 85 dB at tt (a copy of the ripple deck with 500 ps edges, not run
+in CI).
 
 .. list-table::
    :header-rows: 1
