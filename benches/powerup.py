@@ -12,12 +12,12 @@ time, wave = held.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "powerup.txt", [
 first_edge, ends = held.hold_ends(time, wave["clk"], vdd)
 _, common_mode = held.samples_after(time, (wave["outp"] + wave["outn"]) / 2, ends, first_edge, len(ends))
 settle = held.settle_to_final(ends, common_mode, first_edge)
-final = np.mean(common_mode[-4:])
+final = np.mean(common_mode[-held.FINAL_READS:])
 
 # TRIM REFERENCE
 # Counted from the end of the supply ramp.
 supply_up = held.last_rise(time, wave["vdd"], vdd - 1e-3)
-final_vcm = np.mean(wave["vcm"][time >= ends[-4]])
+final_vcm = np.mean(wave["vcm"][time >= ends[-held.FINAL_READS]])
 reference_up = held.last_rise(time, wave["ref"], 0.9 * final_vcm)
 
 print(f"cm_settle_us = {settle * 1e6:.4f}")

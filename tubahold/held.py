@@ -15,6 +15,7 @@ BAND = 0.1e-3  # the held output stays this close to its value inside the window
 RECORD = 64
 SIGNAL_HZ = 4.84375e6  # bin 31 of 64
 SETTLE = 1e-6  # the CMFB's allowance before the first held sample
+FINAL_READS = 4  # a settling record's final value is the mean of this many last reads
 
 
 class WaveformError(ValueError):
@@ -86,7 +87,7 @@ def settle_time(ends, common_mode, first_edge, period, tolerance=1e-3):
     return settled_after(ends, error > tolerance, first_edge, compared - 1)
 
 
-def settle_to_final(ends, values, first_edge, tolerance=1e-3, tail=4):
+def settle_to_final(ends, values, first_edge, tolerance=1e-3, tail=FINAL_READS):
     """Time from first_edge to the read after which values stay within tolerance of their final value, the mean
     of the last tail reads. A record that is still outside the tolerance among its last tail reads never settles."""
     if len(values) <= tail:
